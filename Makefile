@@ -1,0 +1,50 @@
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+
+SC_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+SC_LIB := $(SC_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+
+LEAF_CELLS := bias sample_cell phase_driver adder weight_unit follower
+NETLISTS := $(LEAF_CELLS:%=build/xschem/%.spice)
+SEQUENCER_PORTS := clk pd ready coef0 coef1 coef2 ld_a0 ld_a1 ld_a2 ld_a3 ld_b0 ld_b1 ld_b2 ld_b3 \
+	rd_a rd_b eq sel0 sel1 sel2 sel3 valid vdd vss
+
+.PHONY: all netlists stimulus test check demo clean
+
+all: netlists build/sequencer.spice
+
+netlists: $(NETLISTS)
+
+# sequencer as kit cells, for the transistor-level stage
+build/sequencer/sequencer.v: rtl/sequencer.sv rtl/synth.tcl
+	@mkdir -p build/sequencer
+	SYNTH_OUTPUT=$@ TMPDIR=/tmp yosys -q -l build/sequencer/synth.log -c rtl/synth.tcl
+
+build/sequencer.spice: build/sequencer/sequencer.v tools/verilog_to_spice.py
+	$(PYTHON) tools/verilog_to_spice.py $< $(SC_HD)/spice/sky130_fd_sc_hd.spice --ports "$(SEQUENCER_PORTS)" -o $@
+
+# xschem needs its own folder under HOME, and parallel starts can cut a netlist short
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $< >build/xschem/$*.log 2>&1
+	@test -s $@ || { cat build/xschem/$*.log; exit 1; }
+
+benches/stage_stimulus.spice: ansdft4/stimulus.py
+	$(PYTHON) -m ansdft4.stimulus $@
+
+stimulus: benches/stage_stimulus.spice
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+check: test
+	signoff run signoff/ansdft4.toml
+
+# the stage at tt, frame by frame
+demo: all
+	signoff sim signoff/ansdft4.toml stage --corner tt --out build/demo
+	@cat build/demo/spec/stage/tt/frames.txt
+
+clean:
+	rm -rf build

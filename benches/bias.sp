@@ -1,0 +1,77 @@
+bias start-up from power-down with the real load on every pin
+.param vdd=1.8
+
+* supply and power-down input, released at 100 ns with a 200 ps edge through 500 ohm
+vsup vdd 0 {vdd}
+vpd pdsrc 0 pwl(0 {vdd} 100n {vdd} 100.2n 0)
+rpd pdsrc pd 500
+
+xdut pd ready vcm ib_m0 ib_m1 ib_m2 ib_m3 ib_w ib_f0 ib_f1 ib_f2 ib_f3 ib_f4 vdd 0 bias
+
+* each block's local diode (10 uA, about 0.7 V) and the tail and sink gates on its vbn,
+* as inverted nfet_01v8 area: 2.5 pF per adder, 4 pF for the weight unit, 0.3 pF per follower
+.subckt vbn_load ib wg=1 lg=1
+xdio ib ib 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+xgate 0 ib 0 0 sky130_fd_pr__nfet_01v8 W={wg} L={lg} nf=1 ad={wg*0.29} as={wg*0.29} pd={2*(wg+0.29)} ps={2*(wg+0.29)} nrd={0.29/wg} nrs={0.29/wg}
+.ends
+xl_m0 ib_m0 vbn_load wg=35 lg=10
+xl_m1 ib_m1 vbn_load wg=35 lg=10
+xl_m2 ib_m2 vbn_load wg=35 lg=10
+xl_m3 ib_m3 vbn_load wg=35 lg=10
+vmeas_w ib_w ib_w_load 0
+xl_w ib_w_load vbn_load wg=40 lg=14
+xl_f0 ib_f0 vbn_load wg=4.25 lg=10
+xl_f1 ib_f1 vbn_load wg=4.25 lg=10
+xl_f2 ib_f2 vbn_load wg=4.25 lg=10
+xl_f3 ib_f3 vbn_load wg=4.25 lg=10
+xl_f4 ib_f4 vbn_load wg=4.25 lg=10
+
+* vcm: 3 pF of nfet_01v8_lvt gates
+xvcm_load 0 vcm 0 0 sky130_fd_pr__nfet_01v8_lvt W=40 L=10 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.00725 nrs=0.00725
+
+* ready: one sky130_fd_sc_hd__inv_1 input, on its own supply so that it stays out of the power figure
+vlogic vlog 0 {vdd}
+xrdy_n rdy_y ready 0 0 sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 nrd=0.446 nrs=0.446
+xrdy_p rdy_y ready vlog vlog sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+
+.save v(ready) v(vdd) v(vcm) i(vsup) i(vmeas_w) @m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[id]
+
+.control
+tran 0.5n 1.5u
+let trel = 100.1e-9
+let icore = @m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[id]
+meas tran ifinal avg icore from=1.3u to=1.5u
+meas tran iout avg i(vmeas_w) from=1.3u to=1.5u
+meas tran vcmfinal avg v(vcm) from=1.3u to=1.5u
+let psupply = -i(vsup)*v(vdd)
+meas tran psup avg psupply from=1.0u to=1.5u
+meas tran isleep avg i(vsup) from=20n to=95n
+
+* a dead bias must not pass on its own end value: the current has to cross half of its
+* 20 uA design value within 1 us of the release, or this measure fails and nothing prints
+meas tran thalf when icore=10u rise=1 from=100n to=1.1u
+
+let err = abs(icore/ifinal - 1)
+meas tran tsettle when err=0.05 cross=last
+meas tran tband when err=0.1 cross=1
+let rdy = v(ready) - 0.5*v(vdd)
+meas tran tready when rdy=0 rise=1
+
+let start_ns = (tsettle - trel)*1e9 + 0*thalf
+let ready_ns = (tready - trel)*1e9
+let ready_margin_ns = (tready - tband)*1e9
+let i_core_ua = ifinal*1e6
+let i_out_ua = iout*1e6
+let vcm_mv = vcmfinal*1e3
+let power_uw = psup*1e6
+let idd_pd_ua = -isleep*1e6
+echo "start_ns = $&start_ns"
+echo "i_core_ua = $&i_core_ua"
+echo "i_out_ua = $&i_out_ua"
+echo "vcm_mv = $&vcm_mv"
+echo "ready_ns = $&ready_ns"
+echo "ready_margin_ns = $&ready_margin_ns"
+echo "power_uw = $&power_uw"
+echo "idd_pd_ua = $&idd_pd_ua"
+.endc
+.end

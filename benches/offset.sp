@@ -1,0 +1,127 @@
+ansdft4 offset: input-referred offset of every lane at block level
+.param vdd=1.8
+.include ../spice/delay_line.spice
+.include ../spice/matrix.spice
+
+vsupply vdd 0 {vdd}
+vpd pdsrc 0 0
+rpd pdsrc pd 1k
+
+* zero input loads bank A in the frame at 600 ns, the pattern (1, -0.5, -0.25, 0.5) of full range loads bank B at 640 ns
+vinp srcp 0 pwl(0 0.9 644.9n 0.9 645.1n 0.95 654.9n 0.95 655.1n 0.875 664.9n 0.875 665.1n 0.8875 674.9n 0.8875 675.1n 0.925)
+vinn srcn 0 pwl(0 0.9 644.9n 0.9 645.1n 0.85 654.9n 0.85 655.1n 0.925 664.9n 0.925 665.1n 0.9125 674.9n 0.9125 675.1n 0.875)
+rinp srcp inp 500
+rinn srcn inn 500
+
+* phases as the sequencer gives them, through a kit-like source impedance
+vld_a0 s_ld_a0 0 pulse(0 {vdd} 604.9n 0.2n 0.2n 4.8n 1u)
+vld_a1 s_ld_a1 0 pulse(0 {vdd} 614.9n 0.2n 0.2n 4.8n 1u)
+vld_a2 s_ld_a2 0 pulse(0 {vdd} 624.9n 0.2n 0.2n 4.8n 1u)
+vld_a3 s_ld_a3 0 pulse(0 {vdd} 634.9n 0.2n 0.2n 4.8n 1u)
+vld_b0 s_ld_b0 0 pulse(0 {vdd} 644.9n 0.2n 0.2n 4.8n 1u)
+vld_b1 s_ld_b1 0 pulse(0 {vdd} 654.9n 0.2n 0.2n 4.8n 1u)
+vld_b2 s_ld_b2 0 pulse(0 {vdd} 664.9n 0.2n 0.2n 4.8n 1u)
+vld_b3 s_ld_b3 0 pulse(0 {vdd} 674.9n 0.2n 0.2n 4.8n 1u)
+vrd_a s_rd_a 0 pwl(0 0 559.9n 0 560.1n {vdd} 604.9n {vdd} 605.1n 0 644.9n 0 645.1n {vdd} 684.9n {vdd} 685.1n 0)
+vrd_b s_rd_b 0 pwl(0 0 604.9n 0 605.1n {vdd} 644.9n {vdd} 645.1n 0 684.9n 0 685.1n {vdd})
+veq s_eq 0 pwl(0 0 599.9n 0 600.1n {vdd} 604.9n {vdd} 605.1n 0 639.9n 0 640.1n {vdd} 644.9n {vdd} 645.1n 0 679.9n 0 680.1n {vdd} 684.9n {vdd} 685.1n 0)
+rld_a0 s_ld_a0 ld_a0 1k
+rld_a1 s_ld_a1 ld_a1 1k
+rld_a2 s_ld_a2 ld_a2 1k
+rld_a3 s_ld_a3 ld_a3 1k
+rld_b0 s_ld_b0 ld_b0 1k
+rld_b1 s_ld_b1 ld_b1 1k
+rld_b2 s_ld_b2 ld_b2 1k
+rld_b3 s_ld_b3 ld_b3 1k
+rrd_a s_rd_a rd_a 1k
+rrd_b s_rd_b rd_b 1k
+req s_eq eq 1k
+vsel ssel 0 {vdd}
+rsel ssel sel 1k
+
+xbias pd ready vcm ib_m0 ib_m1 ib_m2 ib_m3 ib_w ib_f0 ib_f1 ib_f2 ib_f3 ib_f4 vdd 0 bias
+cready ready 0 5f
+xdelay inp inn r0p r0n r1p r1n r2p r2n r3p r3n ld_a0 ld_a1 ld_a2 ld_a3 ld_b0 ld_b1 ld_b2 ld_b3 rd_a rd_b eq vdd 0 delay_line
+xmatrix ib_m0 ib_m1 ib_m2 ib_m3 vcm r0p r0n r1p r1n r2p r2n r3p r3n a0p a0n a1rp a1rn a1ip a1in a2p a2n vdd 0 matrix
+xweight ib_w vcm a1rp a1rn sel sel sel sel awp awn vdd 0 weight_unit
+xf0 ib_f0 a0p a0n x0p x0n vdd 0 follower
+xf1r ib_f1 a1rp a1rn x1rp x1rn vdd 0 follower
+xf1i ib_f2 a1ip a1in x1ip x1in vdd 0 follower
+xf2 ib_f3 a2p a2n x2p x2n vdd 0 follower
+xfw ib_f4 awp awn wp wn vdd 0 follower
+
+cx0p x0p 0 200f
+cx0n x0n 0 200f
+cx1rp x1rp 0 200f
+cx1rn x1rn 0 200f
+cx1ip x1ip 0 200f
+cx1in x1in 0 200f
+cx2p x2p 0 200f
+cx2n x2n 0 200f
+cwp wp 0 200f
+cwn wn 0 200f
+
+.save v(x0p) v(x0n) v(x1rp) v(x1rn) v(x1ip) v(x1in) v(x2p) v(x2n) v(wp) v(wn)
+.save v(r0p) v(r0n) v(r1p) v(r1n) v(r2p) v(r2n) v(r3p) v(r3n)
+.save v(xdelay.xb0.holdp) v(xdelay.xb0.holdn) v(xdelay.xb1.holdp) v(xdelay.xb1.holdn)
+.save v(xdelay.xb2.holdp) v(xdelay.xb2.holdn) v(xdelay.xb3.holdp) v(xdelay.xb3.holdn)
+.tran 1n 720n
+
+.control
+run
+let x0 = v(x0p) - v(x0n)
+let x1r = v(x1rp) - v(x1rn)
+let x1i = v(x1ip) - v(x1in)
+let x2 = v(x2p) - v(x2n)
+let w = v(wp) - v(wn)
+
+* zero frame read at 675 ns, pattern frame at 715 ns
+meas tran x0_zero find x0 at=675n
+meas tran x1r_zero find x1r at=675n
+meas tran x1i_zero find x1i at=675n
+meas tran x2_zero find x2 at=675n
+meas tran w_zero find w at=675n
+meas tran x0_step find x0 at=715n
+meas tran x1r_step find x1r at=715n
+meas tran x1i_step find x1i at=715n
+meas tran x2_step find x2 at=715n
+meas tran w_step find w at=715n
+
+* one sample's gain is half the transform's; the pattern's half transform is 37.5, 62.5, 50, 37.5 and 62.5 mV
+let x0_gain = (x0_step - x0_zero) / 0.0375 / 2
+let x1r_gain = (x1r_step - x1r_zero) / 0.0625 / 2
+let x1i_gain = (x1i_step - x1i_zero) / 0.05 / 2
+let x2_gain = (x2_step - x2_zero) / 0.0375 / 2
+let w_gain = (w_step - w_zero) / 0.0625 / 2
+print x0_gain x1r_gain x1i_gain x2_gain w_gain
+let x0_mv = 1e3 * x0_zero / x0_gain
+let x1r_mv = 1e3 * x1r_zero / x1r_gain
+let x1i_mv = 1e3 * x1i_zero / x1i_gain
+let x2_mv = 1e3 * x2_zero / x2_gain
+let w_mv = 1e3 * w_zero / w_gain
+print x0_mv x1r_mv x1i_mv x2_mv w_mv
+
+* charge sharing of each read line: bank B holds before their read, then the lines once shared
+let hold0 = v(xdelay.xb0.holdp) - v(xdelay.xb0.holdn)
+let hold1 = v(xdelay.xb1.holdp) - v(xdelay.xb1.holdn)
+let hold2 = v(xdelay.xb2.holdp) - v(xdelay.xb2.holdn)
+let hold3 = v(xdelay.xb3.holdp) - v(xdelay.xb3.holdn)
+let line0 = v(r0p) - v(r0n)
+let line1 = v(r1p) - v(r1n)
+let line2 = v(r2p) - v(r2n)
+let line3 = v(r3p) - v(r3n)
+meas tran held0 find hold0 at=683n
+meas tran held1 find hold1 at=683n
+meas tran held2 find hold2 at=683n
+meas tran held3 find hold3 at=683n
+meas tran shared0 find line0 at=715n
+meas tran shared1 find line1 at=715n
+meas tran shared2 find line2 at=715n
+meas tran shared3 find line3 at=715n
+let r0 = held0 / shared0 - 1
+let r1 = held1 / shared1 - 1
+let r2 = held2 / shared2 - 1
+let r3 = held3 / shared3 - 1
+print r0 r1 r2 r3
+.endc
+.end

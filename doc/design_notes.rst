@@ -1,0 +1,123 @@
+Design notes
+============
+
+Each entry is a design failure met while the stage was built, with its cause and the fix.
+
+Delay line
+----------
+
+pfet_01v8_lvt at L = 0.15 um does not simulate
+   The kit's pfet_01v8_lvt models have no bin below L = 0.35 um. Every pfet_01v8_lvt switch is
+   drawn at L = 0.35 um.
+
+Read-line ratio r of 0.37 to 0.40
+   With a 1.2 to 1.33 pF hold, closing the output gate drew its own channel charge from the hold and
+   the line, which added about 0.12 to r. A dummy transmission gate on each hold, driven by the
+   opposite read phase, returns that charge. r is now 0.26 at tt with a 1.17 pF capacitor, and
+   tracking is unchanged.
+
+Break-before-make delay too long
+   The first phase_driver delayed turn-on by 1.4 to 1.75 ns, and still 1.05 ns at ss_cold once the
+   dummies doubled the rd load. Delay inverters at L = 0.75 um and equal output stages give 0.47 to
+   0.83 ns over the corners.
+
+Equaliser too weak
+   A 20 um equaliser left 0.55% of the old sample on a read line at ss_cold. At 40 um of each type,
+   split into mirrored halves so both lines of a pair see the same junction area, 0.05% is left.
+
+Unequal tracking residues from the test itself
+   The up and down steps of the tracking testbench started from holds at different common modes and
+   differed by 0.10% at ss_cold. A priming load window before the first step brings the difference to
+   0.056%.
+
+Bias
+----
+
+Output mirrors slowed the core loop
+   The ten output mirrors first hung on the core's pfet gate node. They now hang on a separate
+   output bank fed by a one-unit copy of the core, so their capacitance stays off the loop.
+
+False ready after release
+   The ready comparator first used a pfet copy on vbp, which moves before vgn. It is now built from
+   vgn-driven devices only.
+
+Ready threshold drifted over the corners
+   Finger widths and drain voltages differed from the core's. Every nfet of the core and comparator is
+   now built from one 5/4 um unit, with drain voltages aligned.
+
+Replica disturbed the core at start-up
+   The large replica transistor sat in triode on the decision node, and its channel charge and gate
+   coupling into vgn gave a false ready and a 10% current bump. Both comparator sides are now mirrored
+   onto the decision node.
+
+Start-up kick overshot or stalled
+   A kick controlled by the ready comparator overshot to 2.6 times the final current, and a
+   self-limiting kick from vdd into vgn stalled near 3 uA. A strong kick is now ended by an early
+   detector.
+
+Ready chattered when the kick ended
+   Cutting the early detector at its pfet source pulled the replica mirror's gate and the core. The
+   detector is now switched at its drain.
+
+Ready threshold mismatch near 7%
+   Too wide for a 0.9 to 1.0 window. The threshold is set near 0.75 of the final current, with a
+   deliberate lag on the ready side and a headroom guard that reads a low supply as not ready.
+
+False ready on a 1 us supply ramp at ff_hot
+   The loaded replica-side mirror node lagged. That node is now light and fast, and the ready side is
+   slowed instead.
+
+Ready followed vdd at 0.3 to 0.5 V
+   The ready logic is now skewed to stay low while the supply is low.
+
+Core stayed dead on a 1 us ramp once wire loads were in
+   The detector node powered up low, so the kick never fired. A capacitor from that node to vdd fixes
+   it, at about 20 ns of start-up time.
+
+vcm from vdd/2 has no margin
+   vdd/2 spans 0.85 to 0.95 V over the supply. vcm now mixes vdd, with a weight near 0.2, with an
+   nfet_01v8 diode near its zero temperature coefficient, so the diode's process shift cancels the
+   supply shift.
+
+Matrix, weight unit and followers
+---------------------------------
+
+Read-line ratio r above 0.35
+   A pair of W·L = 60 um2 shows about 210 fF at its gate, because its source follows the gate by only
+   about half (gm·R_L near 1.6). A cascode saved 7% and a body tied to the source 6%. With three gates
+   per line and a 1.17 pF hold, r is 0.53 at tt. Smaller pairs would raise the offset, so the area is
+   kept, and r stays open against its budget.
+
+Weight-unit 2/gm is a fifth of R_deg
+   With every unit current in the shared load and the drop held to the adder's 0.3 V, a tenth would
+   need gm/I near 40. A pfet bleed would add about 1 mV of offset, so none is used, and the unit gain
+   still depends on gm. This shows at ss_cold with the real bias cell (code 4 gain 0.957).
+
+Weight-unit input capacitance slowed Re X(1)
+   Wide units and their drain Miller effect gave 1.3 pF a side and 22 MHz on the X1r adder output.
+   Units of W·L = 10 um2 and a smaller adder output capacitor give 0.72 pF and about 41 MHz.
+
+Slow settling at code 1 at ss_cold
+   Standard-threshold vcm gates hardly turned on, so unused units' gates floated. The vcm side of each
+   segment switch is now nfet_01v8_lvt.
+
+Follower noise dominated
+   Noise sampled into 200 fF gave 569 uV at tt. 0.6 pF of MIM per side and a low-gm sink give 433 uV.
+
+Weight error at ss_cold with W 10/L 1 units
+   The units' gm did not follow the constant-gm bias, giving -0.0189 with a stand-in bias. W 20/L 0.5
+   units, deeper in weak inversion, gave -0.0137 with that stand-in. With the real bias cell the
+   error at ss_cold is larger again.
+
+Stage
+-----
+
+Stage testbench too slow at reltol 1e-5
+   The first stage run took over 40 minutes at tt. The transient step 0.1 ns also capped the
+   internal step at 0.1 ns, and 1e-5 doubled the time points. The stage now runs with a 1 ns step,
+   which leaves the step to the truncation error, and at reltol 1e-4, the configuration's setting,
+   in about 25 minutes a corner.
+
+ngspice reads eq as an operator
+   A vector named eq in the control block turned ``wrdata ... valid eq supply`` into a comparison, so
+   two columns were lost. The frame-start vector is named frame.

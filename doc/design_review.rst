@@ -1,0 +1,106 @@
+Design review
+=============
+
+The plan of the stage was reviewed before design work by readers who had no part in it, working
+concrete cases through it and recomputing its budgets. A second reading added DR11. The table keeps
+each failing case, its severity, the fix taken into the design, and the test or run that covers it.
+The last column says whether that test has run, and where.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 20 10
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - DR1
+     - At ss_cold an nfet_01v8_lvt switch of 10/0.15 um measures 7.4 kohm near 0.95 V, so tracking
+       through 500 ohm leaves about 12% of a full-range step, and the residue depends on level.
+     - fatal
+     - Transmission gates of nfet_01v8_lvt and pfet_01v8_lvt, 40 um each, at most 400 ohm from
+       0.85 to 0.95 V at ss_cold.
+     - Testbench ``track``: opposite full-range steps at both ends of the range leave residues equal
+       within 0.2% at ss_cold.
+     - STATUS_DR1
+   * - DR2
+     - The tracking residue is a memory of what the same cell held eight slots earlier, which a fitted
+       gain cannot absorb.
+     - serious
+     - The bank read in the last frame stays on its read lines through eq, so its holds are zeroed
+       before they reload and the residue becomes a gain common to every cell.
+     - Testbench ``stage``: frames whose cells reload with alternating sign against the repeating
+       pattern, frame errors equal within 0.1%.
+     - STATUS_DR2
+   * - DR3
+     - Offset was budgeted at the read line, not at the input pin. The charge-sharing factor 1 + r
+       and the W lane were missing, and 20 samples give sigma to about 16%.
+     - serious
+     - Every lane is budgeted at the input pin with 1 + r, W included. Pairs near 60 um2, load drop
+       near 0.25 to 0.3 V, holds of 1 to 1.5 pF, r printed.
+     - Testbench ``offset``: 20-sample rows, r of each read line printed.
+     - STATUS_DR3
+   * - DR4
+     - Plain weight-unit pairs compress by about 4% at the full Re X(1) swing.
+     - serious
+     - Split-tail degeneration on every unit, peak signal current at most a quarter of the tail.
+     - Testbench ``weight``: each code's gain at small and full swing agree within 0.3%.
+     - STATUS_DR4
+   * - DR5
+     - W/Re X(1) is the weight unit's absolute gain, which the constant-gm bias does not hold by
+       itself.
+     - serious
+     - Units degenerated so that the gain is a res_high_po ratio, the bias cell inside the weight
+       testbench, budget 1.003 +- 0.006.
+     - Rows weight_error and weight_error_mismatch.
+     - STATUS_DR5
+   * - DR6
+     - About 14 pF of tail gates on one vbn delay the bias, and a start-up figure judged against its
+       own end value passes a dead bias.
+     - serious
+     - Each block makes its own vbn from a mirrored current. The bias testbench carries the real
+       load and fails unless the current passes half its design value within 1 us. The stage holds
+       its constant pattern 1.5 us and fails unless its last four frames agree within 0.05%.
+     - Testbench ``bias`` at every corner. The planted start-up fault is not built yet.
+     - STATUS_DR6
+   * - DR7
+     - Power-up with pd low leaves the sequencer without reset, so valid can be high with no bias.
+     - serious
+     - A ready detector in the bias cell. The sequencer is held in reset by pd or by ready low and
+       counts its wake-up frames from ready.
+     - Testbench ``bias_ramp`` with 1 us and 1 ms supply ramps and pd low. The stage run with a ramp
+       and the Icarus reset test are not built yet.
+     - STATUS_DR7
+   * - DR8
+     - An isolation figure from one tone phase misses lane gradients at 90 degrees from it.
+     - serious
+     - The tone runs at 0, 180, 90 and 270 degrees. A bin's leakage is the root sum of squares of
+       its responses at 0 and 90 degrees.
+     - Unit test ``test_lane_gradient_direction_does_not_move_isolation``: gradients at 0, 30, 45
+       and 90 degrees give isolation within 0.1 dB.
+     - passes in CI
+   * - DR9
+     - The agreement row would compare a noisy model with a noiseless transient near its numerical
+       floor.
+     - serious
+     - The agreement runs the model without noise on the frames of the transistor run.
+     - Agreement testbench, with the model.
+     - not built yet
+   * - DR10
+     - CI does not fit in its time with the offset testbench on the whole stage.
+     - serious
+     - The offset testbench runs at block level, and planted faults aim at short rows.
+     - CI prints the run time of every testbench run.
+     - STATUS_DR10
+   * - DR11
+     - The order of sel[3:0] was undefined. If the sequencer and the weight unit read it in opposite
+       orders, codes 1 to 3 give 0.083, 0.292 and 0.625, and no testbench sees it: the weight
+       testbench has no sequencer and the stage testbench ran at one code.
+     - serious
+     - sel0, sel1, sel2 and sel3 switch 9, 8, 5 and 2 units, high selecting the input, in both the
+       sequencer and the weight unit. The stage testbench steps the coef pins through codes 0 to 7
+       over its pseudo-random frames, and its frame error counts W against the ideal coefficient.
+     - Testbench ``stage``, row function_tt.
+     - STATUS_DR11

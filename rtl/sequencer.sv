@@ -1,0 +1,84 @@
+module sequencer #(
+    parameter int unsigned WAKE_FRAMES = 4
+) (
+    input  logic       clk,
+    input  logic       pd,
+    input  logic       ready,
+    input  logic [2:0] coef,
+    output logic [3:0] ld_a,
+    output logic [3:0] ld_b,
+    output logic       rd_a,
+    output logic       rd_b,
+    output logic       eq,
+    output logic [3:0] sel,
+    output logic       valid
+);
+
+  logic       clock;
+  logic       hold;
+  logic [1:0] release_sync;
+  logic       run;
+  logic [3:0] slot;
+  logic       bank_b;
+  logic       active;
+  logic [2:0] frames;
+
+  // static gate: no flip-flop sees a clock edge in power-down
+  assign clock = clk & ~pd;
+  assign hold  = pd | ~ready;
+
+  // reset asserts at once and releases on the second edge
+  always_ff @(posedge clock or posedge hold)
+    if (hold) release_sync <= 2'b00;
+    else release_sync <= {release_sync[0], 1'b1};
+
+  assign run = release_sync[1];
+
+  function automatic logic [3:0] segments(input logic [2:0] code);
+    case (code)
+      3'd0:    return 4'b0000;
+      3'd1:    return 4'b0001;
+      3'd2:    return 4'b0011;
+      3'd3:    return 4'b0111;
+      default: return 4'b1111;
+    endcase
+  endfunction
+
+  // slot ring and bank; the first edge after release starts frame 0 on bank A
+  always_ff @(posedge clock or negedge run)
+    if (!run) begin
+      slot   <= 4'b1000;
+      bank_b <= 1'b1;
+      active <= 1'b0;
+      frames <= 3'd0;
+      sel    <= 4'b0000;
+      valid  <= 1'b0;
+    end else begin
+      slot   <= {slot[2:0], slot[3]};
+      active <= 1'b1;
+      if (slot[3]) begin
+        bank_b <= ~bank_b;
+        sel    <= segments(coef);
+        if (frames != 3'(WAKE_FRAMES)) frames <= frames + 3'd1;
+        valid <= frames == 3'(WAKE_FRAMES);
+      end
+    end
+
+  // read the bank that is not loading, switched at the falling edge of slot 0
+  always_ff @(negedge clock or negedge run)
+    if (!run) begin
+      rd_a <= 1'b0;
+      rd_b <= 1'b0;
+    end else if (active && slot[0]) begin
+      rd_a <= bank_b;
+      rd_b <= ~bank_b;
+    end
+
+  // Half-slot phases are gated by the clock level itself. Each decode changes only while
+  // the clock term holds the gate closed, so the pulses have no glitch, and the load
+  // pulse ends on the rising edge that is the sampling instant.
+  assign eq   = active & slot[0] & clock;
+  assign ld_a = {4{active & ~bank_b & ~clock}} & slot;
+  assign ld_b = {4{active & bank_b & ~clock}} & slot;
+
+endmodule

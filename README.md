@@ -1,0 +1,78 @@
+# ansdft4
+
+ansdft4 is an analog hard macro for SKY130: one radix-4 stage of a sampled-analog FFT. It takes a
+100 MS/s differential sample stream and, once every four samples, presents half of the four-point
+transform of the last frame on five differential outputs, so that the ADC behind each bin runs at
+25 MS/s. The outputs are Re X(0), Re X(1), Im X(1), Re X(2) and W, which is Re X(1) scaled by a
+coefficient chosen by a 3-bit word. X(3) is the conjugate of X(1) and is not brought out. Its main
+figure is bin isolation, the leakage of a tone into the wrong bins.
+
+Every gain in the signal path is a ratio of res_high_po resistors taken under a constant-gm bias.
+The bias cell's beta multiplier uses the same nfet_01v8_lvt and res_high_po as the adders, so gm·R of
+every degenerated pair holds over process and temperature, and with it each lane gain
+2·R_L/(R_deg + 2/gm). The weighting unit is degenerated hard enough that its coefficients are ratios of
+unit counts. The read lines and the bank just read are equalised at each frame start, so no sample
+leaks into the next frame and every hold reloads from zero.
+
+## Block diagram
+
+```
+ inp/inn ──► delay line ──► read lines r0..r3 ──► matrix (4 adders) ──► 5 followers ──► x0 x1r x1i x2 w
+ 500 ohm     2 banks x 4      equalised each        X0  = r0+r1+r2+r3                     200 fF each
+             MIM holds        frame                 X1r = r0-r2   X1i = r3-r1
+                                                    X2  = r0-r1+r2-r3
+                                                          │ X1r
+                                                          └──► weight unit (24 units, 9/8/5/2) ──► w
+ clk, pd, coef[2:0] ──► sequencer (kit cells) ──► 11 phase drivers ──► switches ; valid
+ bias (beta multiplier, start-up, ready, vcm) ──► 10 uA to each adder, the weight unit and each follower
+```
+
+RESULTS_TABLE
+
+## Ports
+
+| Pin | Direction | Function |
+|---|---|---|
+| inp, inn | in | sample stream, 0.9 V common mode, ±100 mV differential full range, changing on the falling clock edge |
+| clk | in | 100 MHz clock; a frame is four slots starting on a rising edge |
+| pd | in | power-down, active high, asynchronous; the clock is gated off inside |
+| coef0..coef2 | in | coefficient code of W, registered at each frame start: 0 to 4 give 0, 0.375, 0.708, 0.917 and 1; 5 to 7 give 1 |
+| x0p, x0n | out | Re X(0)/2 |
+| x1rp, x1rn | out | Re X(1)/2 |
+| x1ip, x1in | out | Im X(1)/2 |
+| x2p, x2n | out | Re X(2)/2 |
+| wp, wn | out | W = c·Re X(1)/2 |
+| valid | out | high while the frame being read is good; low from power-down until the outputs have settled |
+| vdd, vss | supply | 1.7 to 1.9 V |
+
+Outputs are taken at the falling clock edge in slot 3 of each frame, one frame and 3.5 slots after
+the frame's first sample. Each output is specified into 200 fF.
+
+## Building and testing
+
+```
+make          # xschem netlists of the leaf cells, the sequencer synthesised to sky130_fd_sc_hd cells
+make check    # the project's own tests, then signoff run signoff/ansdft4.toml
+make demo     # the stage at tt, its five outputs printed frame by frame with valid
+```
+
+`make check` is the test command, and `.ci/run` runs it. It needs the tools of this machine:
+ngspice, xschem, Yosys with read_slang, Python 3 with NumPy and pytest, the sky130A PDK under
+`$PDK_ROOT`, and `signoff`.
+
+`signoff` is the project's sign-off tool. Only a run whose last line reads SIGNOFF PASS is signed
+off. Until then every limit not yet met, and every part not yet built, stands in `signoff/pending`
+with its reason, and `signoff run` ends SIGNOFF OPEN.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| xschem/ | leaf cells: bias, sample_cell, phase_driver, adder, weight_unit, follower |
+| spice/ | delay_line, matrix and the top cell ansdft4, hand-written SPICE |
+| rtl/ | the sequencer in SystemVerilog and its synthesis script |
+| benches/ | ngspice testbenches, one per figure group |
+| ansdft4/ | measurement code that the testbenches' post scripts call, and the stage stimulus |
+| tools/ | netlist conversion for the synthesised sequencer, testbench run times |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | design review and design notes |
