@@ -1,6 +1,6 @@
 ansdft4 stage: wake-up, frame error, bin isolation and power
 .param vdd=1.8
-.option reltol=1e-4
+.option reltol=1e-4 klu trtol=20
 .include ../spice/ansdft4.spice
 .include ../spice/delay_line.spice
 .include ../spice/matrix.spice
