@@ -24,6 +24,8 @@ def frames_of(record, vdd):
     edges = np.round(starts / stimulus.SLOT_NS) * stimulus.SLOT_NS
     if np.max(np.abs(starts - edges)) > 2:
         raise MeasureError("eq does not follow the clock edges")
+    if np.any(np.diff(edges) != 4 * stimulus.SLOT_NS):
+        raise MeasureError("eq rose other than once a frame")
     instants = edges + SAMPLE_DELAY_NS
     keep = instants <= time_ns[-1]
     edges, instants = edges[keep], instants[keep]

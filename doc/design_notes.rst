@@ -112,12 +112,33 @@ Weight error at ss_cold with W 10/L 1 units
 Stage
 -----
 
-Stage testbench too slow at reltol 1e-5
-   The first stage run took over 40 minutes at tt. The transient step 0.1 ns also capped the
-   internal step at 0.1 ns, and 1e-5 doubled the time points. The stage now runs with a 1 ns step,
-   which leaves the step to the truncation error, and at reltol 1e-4, the configuration's setting,
-   in about 25 minutes a corner.
+Stage testbench too slow
+   The first stage run took over 40 minutes at tt, and with the real bias cell a run at reltol 1e-4
+   had not finished after 75 minutes. Three causes were found by timing 300 to 1000 ns windows. A
+   transient step of 0.1 ns also capped the internal step at 0.1 ns, so the step is now 1 ns and the
+   truncation error sets the internal step. reltol 1e-5 doubled the time points, so the stage runs at
+   the configuration's 1e-4. Once the sequencer runs, the stage needs about 18 time points a
+   nanosecond on about 1,500 transistors, so the stage testbench also uses KLU (a third less time) and
+   trtol = 20 (a quarter fewer time points). The numerical floor of the isolation figure under these
+   settings has not been checked by a rerun at tighter tolerances yet.
 
 ngspice reads eq as an operator
    A vector named eq in the control block turned ``wrdata ... valid eq supply`` into a comparison, so
    two columns were lost. The frame-start vector is named frame.
+
+Power-down current at ff_hot
+   The sleep testbench gives 24.5 uA at ff_hot against the specification's 5 uA. A run with a
+   separate supply for each block put 23.6 uA in the delay line: the eleven phase drivers keep their
+   L = 0.15 um output stages powered in power-down, and their off devices leak about 2 uA each at
+   85 C on the fast corner. Not mended yet.
+
+Offset of the X(0) lane
+   Over 20 samples at tt the X(0) lane has a sigma of 4.68 mV at the input, against 4 mV, and one
+   sample reaches 15.1 mV. The other lanes give 2.86 to 3.25 mV. r of 0.53 against the budgeted 0.35
+   multiplies every read-line offset by 1.53. Not mended yet.
+
+Weight error at the corners with the real bias cell
+   The bias cell's current moves from 6.1 uA at ss_cold to 15.9 uA at ff_hot, as a constant-gm
+   reference does, while the weight units sit in weak inversion where 2/gm follows temperature
+   rather than R. The code-4 gain is 0.957 at ss_cold and 1.03 at ff_hot, so weight_error is -0.039
+   and +0.030 there. Not mended yet.

@@ -22,6 +22,7 @@ module sequencer #(
   logic       bank_b;
   logic       active;
   logic [2:0] frames;
+  logic       frame_start;
 
   // static gate: no flip-flop sees a clock edge in power-down
   assign clock = clk & ~pd;
@@ -67,17 +68,22 @@ module sequencer #(
   // read the bank that is not loading, switched at the falling edge of slot 0
   always_ff @(negedge clock or negedge run)
     if (!run) begin
-      rd_a <= 1'b0;
-      rd_b <= 1'b0;
-    end else if (active && slot[0]) begin
-      rd_a <= bank_b;
-      rd_b <= ~bank_b;
+      rd_a        <= 1'b0;
+      rd_b        <= 1'b0;
+      frame_start <= 1'b0;
+    end else begin
+      frame_start <= slot[3];
+      if (active && slot[0]) begin
+        rd_a <= bank_b;
+        rd_b <= ~bank_b;
+      end
     end
 
   // Half-slot phases are gated by the clock level itself. Each decode changes only while
   // the clock term holds the gate closed, so the pulses have no glitch, and the load
-  // pulse ends on the rising edge that is the sampling instant.
-  assign eq   = active & slot[0] & clock;
+  // pulse ends on the rising edge that is the sampling instant. eq takes its window from
+  // the falling edges, because slot[0] is still high just after the edge that ends slot 0.
+  assign eq   = frame_start & clock;
   assign ld_a = {4{active & ~bank_b & ~clock}} & slot;
   assign ld_b = {4{active & bank_b & ~clock}} & slot;
 

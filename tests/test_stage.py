@@ -87,3 +87,17 @@ def test_garbled_record_fails(run_folder):
     (run_folder / "stage.txt").write_text("time x0\n0 1\n")
     with pytest.raises(stage.MeasureError):
         stage.main()
+
+
+def test_extra_frame_pulse_fails(run_folder):
+    synthetic_record(run_folder / "stage.txt")
+    path = run_folder / "stage.txt"
+    rows = path.read_text().splitlines()
+    header, data = rows[0], np.loadtxt(rows[1:])
+    glitch = (data[:, 0] * 1e9 >= 1010) & (data[:, 0] * 1e9 < 1011)
+    data[glitch, 7] = VDD
+    with path.open("w") as handle:
+        handle.write(header + "\n")
+        np.savetxt(handle, data)
+    with pytest.raises(stage.MeasureError, match="once a frame"):
+        stage.main()
