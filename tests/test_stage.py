@@ -94,7 +94,7 @@ def test_extra_frame_pulse_fails(run_folder):
     path = run_folder / "stage.txt"
     rows = path.read_text().splitlines()
     header, data = rows[0], np.loadtxt(rows[1:])
-    glitch = (data[:, 0] * 1e9 >= 1010) & (data[:, 0] * 1e9 < 1011)
+    glitch = (data[:, 0] * 1e9 >= 1020) & (data[:, 0] * 1e9 < 1021)
     data[glitch, 7] = VDD
     with path.open("w") as handle:
         handle.write(header + "\n")
