@@ -1,6 +1,7 @@
 """Read the columns that an ngspice deck wrote with wrdata (wr_singlescale, wr_vecnames)."""
 
 import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -36,3 +37,12 @@ def read_columns(path, wanted):
     if missing:
         raise MeasureError(f"{path} has no column {', '.join(missing)}")
     return {name: columns[name.lower()] for name in wanted}
+
+
+def run_post(main, name):
+    """Run a post script's main; a record that cannot give its figures prints why and exits non-zero."""
+    try:
+        return main()
+    except MeasureError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1

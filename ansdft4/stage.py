@@ -7,7 +7,7 @@ import numpy as np
 
 from . import stimulus
 from .measure import OUTPUTS, MeasureError, frame_error_pct, ideal_outputs, isolation_db, rising_edges, sample, wake_ns
-from .record import read_columns, run_folder
+from .record import read_columns, run_folder, run_post
 
 SAMPLE_DELAY_NS = 35.0
 SETTLED_FRAMES = 4
@@ -123,8 +123,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except MeasureError as error:
-        print(f"stage: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(run_post(main, "stage"))

@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 from .measure import CODE_WEIGHTS, MeasureError, sample
-from .record import read_columns, run_folder
+from .record import read_columns, run_folder, run_post
 
 # state timing of benches/weight.sp: each code at small then full swing, each at + then -
 START_NS = 100.0
@@ -49,8 +49,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except MeasureError as error:
-        print(f"weight: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(run_post(main, "weight"))

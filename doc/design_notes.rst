@@ -142,3 +142,20 @@ Weight error at the corners with the real bias cell
    reference does, while the weight units sit in weak inversion where 2/gm follows temperature
    rather than R. The code-4 gain is 0.957 at ss_cold and 1.03 at ff_hot, so weight_error is -0.039
    and +0.030 there. Not mended yet.
+
+Sequencer
+---------
+
+eq glitched at the start of slot 1
+   eq was first decoded as slot 0 and the clock high. At the rising edge that ends slot 0, the clock
+   rises a clock-to-output delay before slot 0 falls, so eq pulsed for about 0.3 ns at every slot 1.
+   The stage testbench's post script caught it as a second frame start. eq now takes its window from a
+   flip-flop on the falling edges (set in slot 3, cleared in slot 0) and the clock level, so each of
+   its inputs changes only while the other holds the gate closed. The post script now fails on any
+   frame pulse between frames.
+
+W settles slowly after a code change, and the banks differ
+   In the stage runs W takes a time constant near 135 ns to settle after sel changes, so at tt the
+   outputs come within 0.5% of their settled values only 1335 ns after release, later than valid.
+   Frames read from banks A and B also differ by 0.33%. The stage testbench therefore gives no
+   figure yet. Not mended yet.

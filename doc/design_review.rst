@@ -24,7 +24,7 @@ The last column says whether that test has run, and where.
        0.85 to 0.95 V at ss_cold.
      - Testbench ``track``: opposite full-range steps at both ends of the range leave residues equal
        within 0.2% at ss_cold.
-     - STATUS_DR1
+     - Run: residue difference 0.056% at ss_cold, met (row dr1_tracking_symmetry, schematic).
    * - DR2
      - The tracking residue is a memory of what the same cell held eight slots earlier, which a fitted
        gain cannot absorb.
@@ -33,7 +33,7 @@ The last column says whether that test has run, and where.
        before they reload and the residue becomes a gain common to every cell.
      - Testbench ``stage``: frames whose cells reload with alternating sign against the repeating
        pattern, frame errors equal within 0.1%.
-     - STATUS_DR2
+     - Not measured yet: the stage testbench gives no figure (see the pending list).
    * - DR3
      - Offset was budgeted at the read line, not at the input pin. The charge-sharing factor 1 + r
        and the W lane were missing, and 20 samples give sigma to about 16%.
@@ -41,13 +41,13 @@ The last column says whether that test has run, and where.
      - Every lane is budgeted at the input pin with 1 + r, W included. Pairs near 60 um2, load drop
        near 0.25 to 0.3 V, holds of 1 to 1.5 pF, r printed.
      - Testbench ``offset``: 20-sample rows, r of each read line printed.
-     - STATUS_DR3
+     - Run at tt with 20 samples (schematic): X(0) 4.68 mV misses, the other lanes 2.86 to 3.25 mV. r is 0.50 to 0.56, above its 0.35 budget. The 100-sample make target is not built yet.
    * - DR4
      - Plain weight-unit pairs compress by about 4% at the full Re X(1) swing.
      - serious
      - Split-tail degeneration on every unit, peak signal current at most a quarter of the tail.
      - Testbench ``weight``: each code's gain at small and full swing agree within 0.3%.
-     - STATUS_DR4
+     - Run (schematic): -0.18% at tt and -0.12% at ff_hot met, -0.33% at ss_cold misses (row dr4_weight_compression, pending).
    * - DR5
      - W/Re X(1) is the weight unit's absolute gain, which the constant-gm bias does not hold by
        itself.
@@ -55,7 +55,7 @@ The last column says whether that test has run, and where.
      - Units degenerated so that the gain is a res_high_po ratio, the bias cell inside the weight
        testbench, budget 1.003 +- 0.006.
      - Rows weight_error and weight_error_mismatch.
-     - STATUS_DR5
+     - Run (schematic): met at tt, every one of 10 samples within +-0.012. Misses at ss_cold (-0.039) and ff_hot (+0.030), pending. The 100-sample run is not built yet.
    * - DR6
      - About 14 pF of tail gates on one vbn delay the bias, and a start-up figure judged against its
        own end value passes a dead bias.
@@ -64,7 +64,7 @@ The last column says whether that test has run, and where.
        load and fails unless the current passes half its design value within 1 us. The stage holds
        its constant pattern 1.5 us and fails unless its last four frames agree within 0.05%.
      - Testbench ``bias`` at every corner. The planted start-up fault is not built yet.
-     - STATUS_DR6
+     - Run (schematic): start-up 112 to 175 ns over the corners, met. The planted fault is not built yet.
    * - DR7
      - Power-up with pd low leaves the sequencer without reset, so valid can be high with no bias.
      - serious
@@ -72,7 +72,7 @@ The last column says whether that test has run, and where.
        counts its wake-up frames from ready.
      - Testbench ``bias_ramp`` with 1 us and 1 ms supply ramps and pd low. The stage run with a ramp
        and the Icarus reset test are not built yet.
-     - STATUS_DR7
+     - Run (schematic): ready 185 to 468 ns after the current is within 10% on pd release, 218 to 615 ns after it on a 1 us ramp, and 89 to 129 us on a 1 ms ramp, all met. The stage ramp run and the reset test are not built yet.
    * - DR8
      - An isolation figure from one tone phase misses lane gradients at 90 degrees from it.
      - serious
@@ -93,7 +93,7 @@ The last column says whether that test has run, and where.
      - serious
      - The offset testbench runs at block level, and planted faults aim at short rows.
      - CI prints the run time of every testbench run.
-     - STATUS_DR10
+     - CI prints every run time. The stage takes about 35 minutes a corner, well above the 8 minutes planned, and sets the length of CI.
    * - DR11
      - The order of sel[3:0] was undefined. If the sequencer and the weight unit read it in opposite
        orders, codes 1 to 3 give 0.083, 0.292 and 0.625, and no testbench sees it: the weight
@@ -103,4 +103,4 @@ The last column says whether that test has run, and where.
        sequencer and the weight unit. The stage testbench steps the coef pins through codes 0 to 7
        over its pseudo-random frames, and its frame error counts W against the ideal coefficient.
      - Testbench ``stage``, row function_tt.
-     - STATUS_DR11
+     - Sequencer and weight unit follow the stated order. The stage testbench steps the codes, but gives no figure yet.
