@@ -127,7 +127,7 @@ ngspice reads eq as an operator
    two columns were lost. The frame-start vector is named frame.
 
 Power-down current at ff_hot
-   The sleep testbench gives 24.5 uA at ff_hot against the specification's 5 uA. A run with a
+   The sleep testbench gives 24.9 uA at ff_hot against the specification's 5 uA. A run with a
    separate supply for each block put 23.6 uA in the delay line: the eleven phase drivers keep their
    L = 0.15 um output stages powered in power-down, and their off devices leak about 2 uA each at
    85 C on the fast corner. Not mended yet.

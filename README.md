@@ -46,7 +46,7 @@ read from those runs of `make check` with the settling check set aside, and are 
 | function_tt, function (stage) | at most 1% at tt, 2% | | | | no figure yet, pending |
 | wake (stage) | at most 1000 ns | 1335 ns | | 1075 ns | unmet, pending |
 | power (stage) | at most 9 mW at tt | | | | no figure yet, pending |
-| powerdown_current (sleep) | at most 5 uA at ff_hot | 0.39 uA | 0.29 uA | 24.5 uA | unmet, pending |
+| powerdown_current (sleep) | at most 5 uA at ff_hot | 0.39 uA | 0.29 uA | 24.9 uA | unmet, pending |
 | offset_x0 (offset) | sigma at most 4 mV | 4.68 mV | | | unmet, pending |
 | offset_x1r, x1i, x2, w (offset) | sigma at most 4 mV | 3.25, 2.98, 2.86, 2.99 mV | | | met |
 | weight_error (weight) | within +-0.015 | +0.0063 | -0.0392 | +0.0296 | met at tt, pending |
