@@ -1,22 +1,25 @@
-"""Print the simulation time of every bench run under a signoff output folder."""
+"""Print the wall time of every testbench run under a signoff output folder.
 
-import re
+A run's time is taken from its files: signoff writes the deck (run.sp) just before ngspice starts,
+and ngspice's log (run.log) or the post script's log is the last file written.
+"""
+
 import sys
 from pathlib import Path
 
 
 def main(argv):
     folder = Path(argv[0] if argv else "build/signoff/ansdft4") / "spec"
-    if not folder.is_dir():
-        print(f"no bench runs under {folder}")
+    runs = sorted(folder.glob("*/*/run.sp"))
+    if not runs:
+        print(f"no testbench runs under {folder}")
         return 1
     total = 0.0
-    for log in sorted(folder.glob("*/*/run.log")):
-        found = re.findall(r"Total elapsed time \(seconds\) = +([\d.]+)", log.read_text(errors="replace"))
-        seconds = sum(map(float, found))
-        total += seconds
-        bench, point = log.parent.parent.name, log.parent.name
-        print(f"{bench:10s} {point:24s} {seconds:8.1f} s" if found else f"{bench:10s} {point:24s} no time in the log")
+    for deck in runs:
+        ends = [path.stat().st_mtime for path in deck.parent.glob("*.log")]
+        seconds = max(ends) - deck.stat().st_mtime if ends else float("nan")
+        total += seconds if ends else 0.0
+        print(f"{deck.parent.parent.name:10s} {deck.parent.name:24s} {seconds:8.1f} s")
     print(f"{'all':10s} {'':24s} {total:8.1f} s")
     return 0
 
