@@ -15,7 +15,7 @@ SETTLE_NS = 40.0
 CURRENT = -2.5e-3
 
 
-def synthetic_record(path, leak=LEAK, valid_frame=VALID_FRAME, settle_ns=SETTLE_NS):
+def synthetic_record(path, leak=LEAK, valid_frame=VALID_FRAME, settle_ns=SETTLE_NS, glitch_ns=None):
     """Outputs that follow the ideal transform of what was loaded, with a first-order wake-up,
     X(0) leaking a share of Re X(1), and the frame signal and valid as the sequencer gives them."""
     slots, sections = stimulus.build()
@@ -38,6 +38,8 @@ def synthetic_record(path, leak=LEAK, valid_frame=VALID_FRAME, settle_ns=SETTLE_
             valid[time >= start] = VDD
         start += 40
         index += 1
+    if glitch_ns is not None:
+        frame[(time >= glitch_ns) & (time < glitch_ns + 1)] = VDD
     outputs *= (1 - np.exp(-np.clip(time - FIRST_FRAME_NS, 0, None) / settle_ns))[:, None]
     columns = np.column_stack([time * 1e-9, outputs, valid, frame, np.full(time.size, CURRENT)])
     with path.open("w") as handle:
@@ -90,14 +92,6 @@ def test_garbled_record_fails(run_folder):
 
 
 def test_extra_frame_pulse_fails(run_folder):
-    synthetic_record(run_folder / "stage.txt")
-    path = run_folder / "stage.txt"
-    rows = path.read_text().splitlines()
-    header, data = rows[0], np.loadtxt(rows[1:])
-    glitch = (data[:, 0] * 1e9 >= 1020) & (data[:, 0] * 1e9 < 1021)
-    data[glitch, 7] = VDD
-    with path.open("w") as handle:
-        handle.write(header + "\n")
-        np.savetxt(handle, data)
+    synthetic_record(run_folder / "stage.txt", glitch_ns=1020.0)
     with pytest.raises(stage.MeasureError, match="once a frame"):
         stage.main()

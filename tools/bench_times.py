@@ -17,9 +17,13 @@ def main(argv):
     total = 0.0
     for deck in runs:
         ends = [path.stat().st_mtime for path in deck.parent.glob("*.log")]
-        seconds = max(ends) - deck.stat().st_mtime if ends else float("nan")
-        total += seconds if ends else 0.0
-        print(f"{deck.parent.parent.name:10s} {deck.parent.name:24s} {seconds:8.1f} s")
+        label = f"{deck.parent.parent.name:10s} {deck.parent.name:24s}"
+        if not ends:
+            print(f"{label} no log")
+            continue
+        seconds = max(ends) - deck.stat().st_mtime
+        total += seconds
+        print(f"{label} {seconds:8.1f} s")
     print(f"{'all':10s} {'':24s} {total:8.1f} s")
     return 0
 
