@@ -9,7 +9,7 @@ rpd pdsrc pd 500
 xdut pd ready vcm ib_m0 ib_m1 ib_m2 ib_m3 ib_w ib_f0 ib_f1 ib_f2 ib_f3 ib_f4 vdd 0 bias
 
 * each block's local diode (10 uA, about 0.7 V) and the tail and sink gates on its vbn,
-* as inverted nfet_01v8 area: 2.5 pF per adder, 4 pF for the weight unit, 0.3 pF per follower
+* as inverted nfet_01v8 area: 2.5 pF per adder, 7 pF for the weight unit (40 uA), 0.3 pF per follower
 .subckt vbn_load ib wg=1 lg=1
 xdio ib ib 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
 xgate 0 ib 0 0 sky130_fd_pr__nfet_01v8 W={wg} L={lg} nf=1 ad={wg*0.29} as={wg*0.29} pd={2*(wg+0.29)} ps={2*(wg+0.29)} nrd={0.29/wg} nrs={0.29/wg}
@@ -19,7 +19,7 @@ xl_m1 ib_m1 vbn_load wg=35 lg=10
 xl_m2 ib_m2 vbn_load wg=35 lg=10
 xl_m3 ib_m3 vbn_load wg=35 lg=10
 vmeas_w ib_w ib_w_load 0
-xl_w ib_w_load vbn_load wg=40 lg=14
+xl_w ib_w_load vbn_load wg=64 lg=16
 xl_f0 ib_f0 vbn_load wg=4.25 lg=10
 xl_f1 ib_f1 vbn_load wg=4.25 lg=10
 xl_f2 ib_f2 vbn_load wg=4.25 lg=10

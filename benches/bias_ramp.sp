@@ -18,7 +18,7 @@ xl_m0 ib_m0 vbn_load wg=35 lg=10
 xl_m1 ib_m1 vbn_load wg=35 lg=10
 xl_m2 ib_m2 vbn_load wg=35 lg=10
 xl_m3 ib_m3 vbn_load wg=35 lg=10
-xl_w ib_w vbn_load wg=40 lg=14
+xl_w ib_w vbn_load wg=64 lg=16
 xl_f0 ib_f0 vbn_load wg=4.25 lg=10
 xl_f1 ib_f1 vbn_load wg=4.25 lg=10
 xl_f2 ib_f2 vbn_load wg=4.25 lg=10

@@ -43,7 +43,7 @@ xbias pd ready vcm ib_m0 ib_m1 ib_m2 ib_m3 ib_w ib_f0 ib_f1 ib_f2 ib_f3 ib_f4 vd
 cready ready 0 5f
 xdelay inp inn r0p r0n r1p r1n r2p r2n r3p r3n ld_a0 ld_a1 ld_a2 ld_a3 ld_b0 ld_b1 ld_b2 ld_b3 rd_a rd_b eq vdd 0 delay_line
 xmatrix ib_m0 ib_m1 ib_m2 ib_m3 vcm r0p r0n r1p r1n r2p r2n r3p r3n a0p a0n a1rp a1rn a1ip a1in a2p a2n vdd 0 matrix
-xweight ib_w vcm a1rp a1rn sel sel sel sel awp awn vdd 0 weight_unit
+xweight ib_w a1rp a1rn sel sel sel sel awp awn vdd 0 weight_unit
 xf0 ib_f0 a0p a0n x0p x0n vdd 0 follower
 xf1r ib_f1 a1rp a1rn x1rp x1rn vdd 0 follower
 xf1i ib_f2 a1ip a1in x1ip x1in vdd 0 follower

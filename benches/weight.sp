@@ -88,7 +88,7 @@ rsel3 sel3_src sel3 1k
 
 * re x(1) path and w path
 xadd ib_m1 r0p r0n r2n r2p vcm vcm vcm vcm x1rp x1rn vdd 0 adder
-xweight ib_w vcm x1rp x1rn sel0 sel1 sel2 sel3 wp wn vdd 0 weight_unit
+xweight ib_w x1rp x1rn sel0 sel1 sel2 sel3 wp wn vdd 0 weight_unit
 xfx ib_f1 x1rp x1rn xp xn vdd 0 follower
 xfw ib_f4 wp wn yp yn vdd 0 follower
 cxp xp 0 200f

@@ -13,7 +13,7 @@ xdelay inp inn r0p r0n r1p r1n r2p r2n r3p r3n ld_a0 ld_a1 ld_a2 ld_a3 ld_b0 ld_
 xmatrix ib_m0 ib_m1 ib_m2 ib_m3 vcm r0p r0n r1p r1n r2p r2n r3p r3n
 + a0p a0n a1rp a1rn a1ip a1in a2p a2n vdd vss matrix
 
-xweight ib_w vcm a1rp a1rn sel0 sel1 sel2 sel3 awp awn vdd vss weight_unit
+xweight ib_w a1rp a1rn sel0 sel1 sel2 sel3 awp awn vdd vss weight_unit
 
 * followers
 xf0 ib_f0 a0p a0n x0p x0n vdd vss follower
