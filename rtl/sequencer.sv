@@ -18,11 +18,11 @@ module sequencer #(
   logic       hold;
   logic [1:0] release_sync;
   logic       run;
-  logic [3:0] slot;
-  logic       bank_b;
+  logic [7:0] ring;
   logic       active;
   logic [2:0] frames;
   logic       frame_start;
+  (* keep *) logic load_window;  // one window gate shared by all eight load pulses
 
   // static gate: no flip-flop sees a clock edge in power-down
   assign clock = clk & ~pd;
@@ -45,20 +45,21 @@ module sequencer #(
     endcase
   endfunction
 
-  // slot ring and bank; the first edge after release starts frame 0 on bank A
+  // One-hot ring over both banks: bits 3:0 load slots 0 to 3 of bank A, bits 7:4 those of
+  // bank B. Every load pulse is then the same gate on one ring bit, so the eight tracking
+  // windows have equal length and the tracking residue stays a gain common to every cell.
+  // The first edge after release starts frame 0 on bank A.
   always_ff @(posedge clock or negedge run)
     if (!run) begin
-      slot   <= 4'b1000;
-      bank_b <= 1'b1;
+      ring   <= 8'b1000_0000;
       active <= 1'b0;
       frames <= 3'd0;
       sel    <= 4'b0000;
       valid  <= 1'b0;
     end else begin
-      slot   <= {slot[2:0], slot[3]};
+      ring   <= {ring[6:0], ring[7]};
       active <= 1'b1;
-      if (slot[3]) begin
-        bank_b <= ~bank_b;
+      if (ring[3] | ring[7]) begin
         sel    <= segments(coef);
         if (frames != 3'(WAKE_FRAMES)) frames <= frames + 3'd1;
         valid <= frames == 3'(WAKE_FRAMES);
@@ -72,19 +73,19 @@ module sequencer #(
       rd_b        <= 1'b0;
       frame_start <= 1'b0;
     end else begin
-      frame_start <= slot[3];
-      if (active && slot[0]) begin
-        rd_a <= bank_b;
-        rd_b <= ~bank_b;
+      frame_start <= ring[3] | ring[7];
+      if (ring[0] | ring[4]) begin
+        rd_a <= ring[4];
+        rd_b <= ring[0];
       end
     end
 
-  // Half-slot phases are gated by the clock level itself. Each decode changes only while
+  // Half-slot phases are gated by the clock level itself. Each ring bit changes only while
   // the clock term holds the gate closed, so the pulses have no glitch, and the load
   // pulse ends on the rising edge that is the sampling instant. eq takes its window from
-  // the falling edges, because slot[0] is still high just after the edge that ends slot 0.
-  assign eq   = frame_start & clock;
-  assign ld_a = {4{active & ~bank_b & ~clock}} & slot;
-  assign ld_b = {4{active & bank_b & ~clock}} & slot;
+  // the falling edges, because the slot 0 bit is still high just after the edge that ends slot 0.
+  assign eq           = frame_start & clock;
+  assign load_window  = active & ~clock;
+  assign {ld_b, ld_a} = ring & {8{load_window}};
 
 endmodule
