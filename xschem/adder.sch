@@ -40,13 +40,13 @@ C {devices/lab_pin.sym} 600 -470 0 0 {name=l25 sig_type=std_logic lab=outn}
 T {0.2 pF across the outputs: about 80 MHz, and 40 MHz on X1r with the weight unit} 620 -520 0 0 0.2 0.2 {}
 T {lane 0} -60 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=0.75 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 -30 0 0 {name=l26 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 20 -30 0 0 {name=l26 sig_type=std_logic lab=d0p}
 C {devices/lab_pin.sym} -20 0 2 0 {name=l27 sig_type=std_logic lab=in0p}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l28 sig_type=std_logic lab=s0p}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l29 sig_type=std_logic lab=vss}
 T {W·L 60 um2 for 1 mV pair sigma; short L keeps gm/I near 23} 40 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=M2 L=0.75 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 420 -30 0 0 {name=l30 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 420 -30 0 0 {name=l30 sig_type=std_logic lab=d0n}
 C {devices/lab_pin.sym} 380 0 2 0 {name=l31 sig_type=std_logic lab=in0n}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l32 sig_type=std_logic lab=s0n}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l33 sig_type=std_logic lab=vss}
@@ -76,13 +76,13 @@ C {devices/lab_pin.sym} 250 420 0 0 {name=l47 sig_type=std_logic lab=s0n}
 C {devices/lab_pin.sym} 250 480 0 0 {name=l48 sig_type=std_logic lab=vss}
 T {lane 1} 940 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 0 0 0 {name=M11 L=0.75 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1020 -30 0 0 {name=l49 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 1020 -30 0 0 {name=l49 sig_type=std_logic lab=d1p}
 C {devices/lab_pin.sym} 980 0 2 0 {name=l50 sig_type=std_logic lab=in1p}
 C {devices/lab_pin.sym} 1020 30 0 0 {name=l51 sig_type=std_logic lab=s1p}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l52 sig_type=std_logic lab=vss}
 T {W·L 60 um2 for 1 mV pair sigma; short L keeps gm/I near 23} 1040 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 0 0 0 {name=M12 L=0.75 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1420 -30 0 0 {name=l53 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 1420 -30 0 0 {name=l53 sig_type=std_logic lab=d1n}
 C {devices/lab_pin.sym} 1380 0 2 0 {name=l54 sig_type=std_logic lab=in1n}
 C {devices/lab_pin.sym} 1420 30 0 0 {name=l55 sig_type=std_logic lab=s1n}
 C {devices/lab_pin.sym} 1420 0 0 0 {name=l56 sig_type=std_logic lab=vss}
@@ -112,13 +112,13 @@ C {devices/lab_pin.sym} 1250 420 0 0 {name=l70 sig_type=std_logic lab=s1n}
 C {devices/lab_pin.sym} 1250 480 0 0 {name=l71 sig_type=std_logic lab=vss}
 T {lane 2} 1940 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 0 0 0 {name=M21 L=0.75 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2020 -30 0 0 {name=l72 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 2020 -30 0 0 {name=l72 sig_type=std_logic lab=d2p}
 C {devices/lab_pin.sym} 1980 0 2 0 {name=l73 sig_type=std_logic lab=in2p}
 C {devices/lab_pin.sym} 2020 30 0 0 {name=l74 sig_type=std_logic lab=s2p}
 C {devices/lab_pin.sym} 2020 0 0 0 {name=l75 sig_type=std_logic lab=vss}
 T {W·L 60 um2 for 1 mV pair sigma; short L keeps gm/I near 23} 2040 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 0 0 0 {name=M22 L=0.75 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2420 -30 0 0 {name=l76 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 2420 -30 0 0 {name=l76 sig_type=std_logic lab=d2n}
 C {devices/lab_pin.sym} 2380 0 2 0 {name=l77 sig_type=std_logic lab=in2n}
 C {devices/lab_pin.sym} 2420 30 0 0 {name=l78 sig_type=std_logic lab=s2n}
 C {devices/lab_pin.sym} 2420 0 0 0 {name=l79 sig_type=std_logic lab=vss}
@@ -148,13 +148,13 @@ C {devices/lab_pin.sym} 2250 420 0 0 {name=l93 sig_type=std_logic lab=s2n}
 C {devices/lab_pin.sym} 2250 480 0 0 {name=l94 sig_type=std_logic lab=vss}
 T {lane 3} 2940 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 0 0 0 {name=M31 L=0.75 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 3020 -30 0 0 {name=l95 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 3020 -30 0 0 {name=l95 sig_type=std_logic lab=d3p}
 C {devices/lab_pin.sym} 2980 0 2 0 {name=l96 sig_type=std_logic lab=in3p}
 C {devices/lab_pin.sym} 3020 30 0 0 {name=l97 sig_type=std_logic lab=s3p}
 C {devices/lab_pin.sym} 3020 0 0 0 {name=l98 sig_type=std_logic lab=vss}
 T {W·L 60 um2 for 1 mV pair sigma; short L keeps gm/I near 23} 3040 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3400 0 0 0 {name=M32 L=0.75 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 3420 -30 0 0 {name=l99 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 3420 -30 0 0 {name=l99 sig_type=std_logic lab=d3n}
 C {devices/lab_pin.sym} 3380 0 2 0 {name=l100 sig_type=std_logic lab=in3n}
 C {devices/lab_pin.sym} 3420 30 0 0 {name=l101 sig_type=std_logic lab=s3n}
 C {devices/lab_pin.sym} 3420 0 0 0 {name=l102 sig_type=std_logic lab=vss}
@@ -192,3 +192,51 @@ C {devices/lab_pin.sym} -200 630 0 0 {name=l121 sig_type=std_logic lab=vss}
 C {devices/capa.sym} -100 600 0 0 {name=C4 m=1 value=10f}
 C {devices/lab_pin.sym} -100 570 0 0 {name=l122 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} -100 630 0 0 {name=l123 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -150 0 0 {name=MK1 L=0.5 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -180 0 0 {name=lk1a sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} -20 -150 2 0 {name=lk1b sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 -120 0 0 {name=lk1c sig_type=std_logic lab=d0p}
+C {devices/lab_pin.sym} 20 -150 0 0 {name=lk1d sig_type=std_logic lab=vss}
+T {cascode, gate on vdd: keeps the output swing off the read line} 40 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -150 0 0 {name=MK11 L=0.5 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 -180 0 0 {name=lk2a sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 980 -150 2 0 {name=lk2b sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1020 -120 0 0 {name=lk2c sig_type=std_logic lab=d1p}
+C {devices/lab_pin.sym} 1020 -150 0 0 {name=lk2d sig_type=std_logic lab=vss}
+T {cascode, gate on vdd: keeps the output swing off the read line} 1040 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -150 0 0 {name=MK12 L=0.5 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1420 -180 0 0 {name=lk3a sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 1380 -150 2 0 {name=lk3b sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1420 -120 0 0 {name=lk3c sig_type=std_logic lab=d1n}
+C {devices/lab_pin.sym} 1420 -150 0 0 {name=lk3d sig_type=std_logic lab=vss}
+T {cascode, gate on vdd: keeps the output swing off the read line} 1440 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -150 0 0 {name=MK2 L=0.5 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 -180 0 0 {name=lk4a sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 380 -150 2 0 {name=lk4b sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 420 -120 0 0 {name=lk4c sig_type=std_logic lab=d0n}
+C {devices/lab_pin.sym} 420 -150 0 0 {name=lk4d sig_type=std_logic lab=vss}
+T {cascode, gate on vdd: keeps the output swing off the read line} 440 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 -150 0 0 {name=MK21 L=0.5 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 -180 0 0 {name=lk5a sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 1980 -150 2 0 {name=lk5b sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2020 -120 0 0 {name=lk5c sig_type=std_logic lab=d2p}
+C {devices/lab_pin.sym} 2020 -150 0 0 {name=lk5d sig_type=std_logic lab=vss}
+T {cascode, gate on vdd: keeps the output swing off the read line} 2040 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 -150 0 0 {name=MK22 L=0.5 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 -180 0 0 {name=lk6a sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 2380 -150 2 0 {name=lk6b sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2420 -120 0 0 {name=lk6c sig_type=std_logic lab=d2n}
+C {devices/lab_pin.sym} 2420 -150 0 0 {name=lk6d sig_type=std_logic lab=vss}
+T {cascode, gate on vdd: keeps the output swing off the read line} 2440 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 -150 0 0 {name=MK31 L=0.5 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3020 -180 0 0 {name=lk7a sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 2980 -150 2 0 {name=lk7b sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3020 -120 0 0 {name=lk7c sig_type=std_logic lab=d3p}
+C {devices/lab_pin.sym} 3020 -150 0 0 {name=lk7d sig_type=std_logic lab=vss}
+T {cascode, gate on vdd: keeps the output swing off the read line} 3040 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3400 -150 0 0 {name=MK32 L=0.5 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3420 -180 0 0 {name=lk8a sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 3380 -150 2 0 {name=lk8b sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3420 -120 0 0 {name=lk8c sig_type=std_logic lab=d3n}
+C {devices/lab_pin.sym} 3420 -150 0 0 {name=lk8d sig_type=std_logic lab=vss}
+T {cascode, gate on vdd: keeps the output swing off the read line} 3440 -170 0 0 0.2 0.2 {}
