@@ -82,7 +82,7 @@ def main():
     random = valid_frames[whole_frames(first_slot[valid_frames], section["random"])]
     print(f"random_codes = {''.join(str(code) for code in codes[random])}")
 
-    # alternating-sign reloads against the repeating pattern
+    # alternating-sign reloads against the settled repeating pattern of the same sign
     alternating = section["alternating"]
     block = (first_slot - alternating.first) // 8
     same_block = (first_slot - alternating.first) % 8 <= 4
@@ -92,9 +92,12 @@ def main():
         raise MeasureError("no whole frame inside the alternating blocks")
     alternating_error = 100 * np.max(np.abs(values[reloads] / gain - ideal[reloads])) / FULL_RANGE_X0
     repeating_error = 100 * np.max(np.abs(values[repeating] / gain - ideal[repeating])) / FULL_RANGE_X0
+    sign = np.where(block[reloads] % 2, -1.0, 1.0)[:, None]
+    memory = (values[reloads] - sign * settled) / gain
+    worst = np.unravel_index(np.argmax(np.abs(memory)), memory.shape)
     print(f"alternating_error_pct = {alternating_error:.3f}")
     print(f"repeating_error_pct = {repeating_error:.3f}")
-    print(f"alternating_difference_pct = {alternating_error - repeating_error:.3f}")
+    print(f"alternating_difference_pct = {100 * memory[worst] / FULL_RANGE_X0:.3f}")
 
     # tone at four phases
     tone = {name: {} for name in OUTPUTS}

@@ -15,9 +15,10 @@ SETTLE_NS = 40.0
 CURRENT = -2.5e-3
 
 
-def synthetic_record(path, leak=LEAK, valid_frame=VALID_FRAME, settle_ns=SETTLE_NS, glitch_ns=None):
+def synthetic_record(path, leak=LEAK, valid_frame=VALID_FRAME, settle_ns=SETTLE_NS, glitch_ns=None, memory=0.0):
     """Outputs that follow the ideal transform of what was loaded, with a first-order wake-up,
-    X(0) leaking a share of Re X(1), and the frame signal and valid as the sequencer gives them."""
+    X(0) leaking a share of Re X(1), a share of the previous frame carried into each frame, and the
+    frame signal and valid as the sequencer gives them."""
     slots, sections = stimulus.build()
     stop = stimulus.slot_start_ns(len(slots))
     time = np.arange(0.0, stop, 0.5)
@@ -26,13 +27,15 @@ def synthetic_record(path, leak=LEAK, valid_frame=VALID_FRAME, settle_ns=SETTLE_
     valid = np.zeros(time.size)
     start = FIRST_FRAME_NS
     index = 0
+    previous = np.zeros(5)
     while start + 40 < stop:
         first = int(start // 10) - 4
         if first >= 0:
             ideal = ideal_outputs(stimulus.FULL_RANGE * slots[first:first + 4], stimulus.code_at(start, sections))
             ideal[0] += leak * ideal[1]
             held = (time >= start + 10) & (time < start + 50)
-            outputs[held] = GAIN * ideal
+            outputs[held] = GAIN * (ideal + memory * previous)
+            previous = ideal
         frame[(time >= start) & (time < start + 5)] = VDD
         if index >= valid_frame:
             valid[time >= start] = VDD
@@ -95,3 +98,17 @@ def test_extra_frame_pulse_fails(run_folder):
     synthetic_record(run_folder / "stage.txt", glitch_ns=1020.0)
     with pytest.raises(stage.MeasureError, match="once a frame"):
         stage.main()
+
+
+def test_frame_memory_shows_in_alternating_difference(run_folder, capsys):
+    # 1% of the last frame: a repeated frame reads 1.01 P and a sign flip -0.99 P, so the
+    # largest difference is 2% of the 0.45 full-range outputs, 0.45% of the X(0) full range of 2
+    synthetic_record(run_folder / "stage.txt", memory=0.01)
+    assert stage.main() == 0
+    assert abs(float(figures(capsys)["alternating_difference_pct"])) == pytest.approx(0.45, rel=0.03)
+
+
+def test_no_memory_gives_no_alternating_difference(run_folder, capsys):
+    synthetic_record(run_folder / "stage.txt")
+    assert stage.main() == 0
+    assert abs(float(figures(capsys)["alternating_difference_pct"])) < 0.005
