@@ -84,9 +84,9 @@ Matrix, weight unit and followers
 
 Read-line ratio r above 0.35
    A pair of W·L = 60 um2 shows about 210 fF at its gate, because its source follows the gate by only
-   about half (gm·R_L near 1.6). A cascode saved 7% and a body tied to the source 6%. With three gates
-   per line and a 1.17 pF hold, r is 0.53 at tt. Smaller pairs would raise the offset, so the area is
-   kept, and r stays open against its budget.
+   about half (gm·R_L near 1.6). A body tied to the source saves 6%, and the cascodes now on every
+   pair leave r where it was. With three gates per line and a 1.17 pF hold, r is 0.53 at tt. Smaller
+   pairs would raise the offset, so the area is kept, and r stays open against its budget.
 
 Weight-unit 2/gm is a fifth of R_deg
    With every unit current in the shared load and the drop held to the adder's 0.3 V, a tenth would
@@ -154,8 +154,40 @@ eq glitched at the start of slot 1
    its inputs changes only while the other holds the gate closed. The post script now fails on any
    frame pulse between frames.
 
-W settles slowly after a code change, and the banks differ
-   In the stage runs W takes a time constant near 135 ns to settle after sel changes, so at tt the
-   outputs come within 0.5% of their settled values only 1335 ns after release, later than valid.
-   Frames read from banks A and B also differ by 0.33%. The stage testbench therefore gives no
-   figure yet. Not mended yet.
+W settled slowly after power-up and after each code change
+   In the first stage runs W came within 0.5% about 1 us after release, later than valid. Unused
+   weight segments had their gates on vcm, 0.6 V below the common mode of the Re X(1) adder output,
+   so every code change, the first one after reset included, moved the sources of the switched
+   units, and the drains of their tails, by about 0.55 V. The tails' gate-drain capacitance kicked
+   the shared vbn, which carried 27 pF of L = 8 um tail gates on a diode fed 10 uA. That node
+   charged for about 1 us after power-down and recovered from each kick with a time constant near
+   180 ns. Unused segments now sit on a replica of the adder's output common mode, so a code change
+   moves no tail drain. The tails are W·L = 25 um2 at 0.38 V of overdrive, and the diode is eight
+   tails fed 40 uA.
+
+Each frame kept about 1% of the frame before
+   The first frame after a change of pattern read about 1.2% short of the frames that repeated it.
+   After rd connects a bank, the read lines float, and the adder outputs, which eq does not reset,
+   move from about a third of the last frame's value to the new one. The drain swing reached the
+   lines through the pairs' gate-drain capacitance, about 2% of a line's charge, so each frame
+   carried a share of the one before. A cascode on every pair, nfet_01v8 with its gate on vdd,
+   keeps the swing off the lines. The first frame after a sign change now matches the repeated
+   frames within 0.03% at tt.
+
+Frames from banks A and B differed by 0.33%
+   The tracking residue, near 0.7% at tt, is a gain common to every cell only while every load
+   window has the same length. Synthesis built bank A's load pulses from nor4bb gates, bank B's from
+   and4b gates and one of them from a nand3 and a nor2, so the windows differed from bank to bank
+   and from cell to cell. The sequencer now runs an eight-bit one-hot ring over both banks, and every
+   load pulse is the same and2 gate on one ring bit and one shared window net.
+
+Constant frames scatter at ss_cold
+   The frames of the wake-up pattern, which repeat exactly, scatter by about 0.045% (sigma) at
+   ss_cold and 0.035% at tt, so at ss_cold the last four miss the 0.05% to which they must agree and
+   the stage testbench gives no figure there. Solved for the four read lines, the scatter sits in
+   whole lines and takes a few discrete values, proportional to each line's sample. A load switch
+   opens while its hold still tracks at about 0.4 mV/ns, so a shift of the opening instant by 0.1 ns
+   in the transient's time grid is enough. A run with the circuit's ground moved to mid-supply, so
+   that the signal nodes sit near 0 V where the relative tolerance is tightest, scattered as much
+   and took as long. Not mended yet.
+

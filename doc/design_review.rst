@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan of the stage was reviewed before design work by readers who had no part in it, working
-concrete cases through it and recomputing its budgets. A second reading added DR11. The table keeps
+concrete cases through it and recomputing its budgets. A second reading added DR11. DR12 is a change
+to the plan's weight unit that the first stage runs called for, entered here as the plan's faults are. The table keeps
 each failing case, its severity, the fix taken into the design, and the test or run that covers it.
 The last column says whether that test has run, and where.
 
@@ -31,9 +32,12 @@ The last column says whether that test has run, and where.
      - serious
      - The bank read in the last frame stays on its read lines through eq, so its holds are zeroed
        before they reload and the residue becomes a gain common to every cell.
-     - Testbench ``stage``: frames whose cells reload with alternating sign against the repeating
-       pattern, frame errors equal within 0.1%.
-     - Not measured yet: the stage testbench gives no figure (see the pending list).
+     - Testbench ``stage``: each frame whose cells reload with alternating sign against the settled
+       repeating frame of that sign, within 0.1% of the X(0) full range. A share of any earlier
+       frame, in the cells or in the readout, shows there.
+     - Run (schematic): -0.027% at tt and +0.001% at ff_hot, met. No figure at ss_cold (pending).
+       The same run found about 1% of the previous frame carried through the adders' gate-drain
+       capacitance onto the read lines, mended by cascodes (see the design notes).
    * - DR3
      - Offset was budgeted at the read line, not at the input pin. The charge-sharing factor 1 + r
        and the W lane were missing, and 20 samples give sigma to about 16%.
@@ -41,13 +45,13 @@ The last column says whether that test has run, and where.
      - Every lane is budgeted at the input pin with 1 + r, W included. Pairs near 60 um2, load drop
        near 0.25 to 0.3 V, holds of 1 to 1.5 pF, r printed.
      - Testbench ``offset``: 20-sample rows, r of each read line printed.
-     - Run at tt with 20 samples (schematic): X(0) 4.68 mV misses, the other lanes 2.86 to 3.25 mV. r is 0.50 to 0.56, above its 0.35 budget. The 100-sample make target is not built yet.
+     - Run at tt with 20 samples (schematic): X(0) 4.80 mV misses, the other lanes 3.15 to 3.74 mV. r is 0.53 to 0.56, above its 0.35 budget. The 100-sample make target is not built yet.
    * - DR4
      - Plain weight-unit pairs compress by about 4% at the full Re X(1) swing.
      - serious
      - Split-tail degeneration on every unit, peak signal current at most a quarter of the tail.
      - Testbench ``weight``: each code's gain at small and full swing agree within 0.3%.
-     - Run (schematic): -0.18% at tt and -0.12% at ff_hot met, -0.33% at ss_cold misses (row dr4_weight_compression, pending).
+     - Run (schematic): -0.15% at tt, -0.29% at ss_cold and -0.10% at ff_hot, met (row dr4_weight_compression).
    * - DR5
      - W/Re X(1) is the weight unit's absolute gain, which the constant-gm bias does not hold by
        itself.
@@ -55,7 +59,7 @@ The last column says whether that test has run, and where.
      - Units degenerated so that the gain is a res_high_po ratio, the bias cell inside the weight
        testbench, budget 1.003 +- 0.006.
      - Rows weight_error and weight_error_mismatch.
-     - Run (schematic): met at tt, every one of 10 samples within +-0.012. Misses at ss_cold (-0.039) and ff_hot (+0.030), pending. The 100-sample run is not built yet.
+     - Run (schematic): met at tt, every one of 10 samples within +-0.011. Misses at ss_cold (-0.039) and ff_hot (+0.031), pending. The 100-sample run is not built yet.
    * - DR6
      - About 14 pF of tail gates on one vbn delay the bias, and a start-up figure judged against its
        own end value passes a dead bias.
@@ -64,7 +68,9 @@ The last column says whether that test has run, and where.
        load and fails unless the current passes half its design value within 1 us. The stage holds
        its constant pattern 1.5 us and fails unless its last four frames agree within 0.05%.
      - Testbench ``bias`` at every corner. The planted start-up fault is not built yet.
-     - Run (schematic): start-up 112 to 175 ns over the corners, met. The planted fault is not built yet.
+     - Run (schematic): start-up 112 to 174 ns over the corners, met. The stage's last four constant
+       frames agree at tt and ff_hot, and miss by 0.068% at ss_cold (pending). The planted fault is
+       not built yet.
    * - DR7
      - Power-up with pd low leaves the sequencer without reset, so valid can be high with no bias.
      - serious
@@ -93,7 +99,9 @@ The last column says whether that test has run, and where.
      - serious
      - The offset testbench runs at block level, and planted faults aim at short rows.
      - CI prints the run time of every testbench run.
-     - CI prints every run time. The stage takes about 35 minutes a corner, well above the 8 minutes planned, and sets the length of CI.
+     - CI prints every run time. The stage takes about 38 minutes a corner, well above the 8 minutes
+       planned, and sets the length of CI, near 40 minutes. A tighter transient tolerance than the
+       one used would lengthen it further.
    * - DR11
      - The order of sel[3:0] was undefined. If the sequencer and the weight unit read it in opposite
        orders, codes 1 to 3 give 0.083, 0.292 and 0.625, and no testbench sees it: the weight
@@ -103,4 +111,19 @@ The last column says whether that test has run, and where.
        sequencer and the weight unit. The stage testbench steps the coef pins through codes 0 to 7
        over its pseudo-random frames, and its frame error counts W against the ideal coefficient.
      - Testbench ``stage``, row function_tt.
-     - Sequencer and weight unit follow the stated order. The stage testbench steps the codes, but gives no figure yet.
+     - Sequencer and weight unit follow the stated order. Stage run at tt (schematic): codes 0 to 7
+       over the pseudo-random frames, frame error 0.461%, met.
+   * - DR12
+     - The plan ties an unused weight segment's gates to vcm (0.9 V), 0.6 V below the common mode of
+       the Re X(1) adder output that a used segment takes. Every code change then moves the sources
+       of the switched units, and the drains of their tails, by about 0.55 V. The tails' gate-drain
+       capacitance kicks the shared vbn, and W settles with a time constant near 180 ns, still 0.4%
+       off 50 ns after the change.
+     - serious
+     - Unused segments take a replica of the adder's output common mode (one unit tail into
+       res_high_po from vdd) instead of vcm, and the weight unit's vbn node is made fast (shorter
+       tails on a diode of four tails fed 20 uA).
+     - Testbench ``stage``: frames after each code change count in the frame error, and the last
+       constant frames must agree within 0.05%. Testbench ``weight`` steps the code at every state.
+     - Run (schematic): weight testbench met at tt. Stage at tt: wake-up 455 ns, frame error
+       0.461% with the codes stepping, met.

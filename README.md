@@ -24,36 +24,36 @@ leaks into the next frame and every hold reloads from zero.
                                                           │ X1r
                                                           └──► weight unit (24 units, 9/8/5/2) ──► w
  clk, pd, coef[2:0] ──► sequencer (kit cells) ──► 11 phase drivers ──► switches ; valid
- bias (beta multiplier, start-up, ready, vcm) ──► 10 uA to each adder, the weight unit and each follower
+ bias (beta multiplier, start-up, ready, vcm) ──► 10 uA to each adder and follower, 40 uA to the weight unit
 ```
 
 ## Results
 
 Every figure below comes from the schematic (no block is drawn yet), simulated by the testbench named
-in the row through `signoff sim signoff/ansdft4.toml BENCH --corner CORNER` or the `signoff run` of
-`make check`, on the committed configuration. Offsets are the sigma of 20 fixed-seed mismatch
-samples at tt.
+in the row through the `signoff run` of `make check`, on the committed configuration. Offsets are the
+sigma of 20 fixed-seed mismatch samples at tt.
 
-The stage testbench runs the whole stage, its sequencer as kit cells, at each corner, but its post
-script gives no figure yet. After a code change W settles with a time constant near 135 ns, so at tt
-the outputs come within 0.5% of their settled values only 1335 ns after release (1075 ns at ff_hot),
-later than valid rises, and frames read from banks A and B differ by 0.33%. The wake times above were
-read from those runs of `make check` with the settling check set aside, and are not sign-off figures.
+The stage testbench runs the whole stage, its sequencer as kit cells, at each corner. At ss_cold its
+post script gives no figure: the last constant frames of the wake-up pattern differ by 0.068%, against
+the 0.05% to which they must agree. Frames of one constant pattern scatter by about 0.045% (sigma) at
+ss_cold and 0.035% at tt, in steps of one read line's gain, which points to how finely the transient
+resolves the instant each load switch opens while the hold still tracks. That has not been confirmed
+by a run at tighter tolerances yet.
 
 | Row | Specification | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| isolation_tt, isolation (stage) | at least 40 dB at tt, 34 dB | | | | no figure yet, pending |
-| function_tt, function (stage) | at most 1% at tt, 2% | | | | no figure yet, pending |
-| wake (stage) | at most 1000 ns | 1335 ns | | 1075 ns | unmet, pending |
-| power (stage) | at most 9 mW at tt | | | | no figure yet, pending |
-| powerdown_current (sleep) | at most 5 uA at ff_hot | 0.39 uA | 0.29 uA | 24.9 uA | unmet, pending |
-| offset_x0 (offset) | sigma at most 4 mV | 4.68 mV | | | unmet, pending |
-| offset_x1r, x1i, x2, w (offset) | sigma at most 4 mV | 3.25, 2.98, 2.86, 2.99 mV | | | met |
-| weight_error (weight) | within +-0.015 | +0.0063 | -0.0392 | +0.0296 | met at tt, pending |
-| weight_error_mismatch (weight, 10 samples) | within +-0.015 | -0.0076 to +0.0114 | -0.046 to -0.029 | +0.027 to +0.034 | met at tt, pending |
-| droop (hold) | at most 1 mV at ff_hot | 0.0002 mV | | 0.0008 mV | met |
-| bias_startup (bias) | at most 300 ns | 155 ns | 175 ns | 112 ns | met |
-| noise_x0 (noise), stretch | at most 600 uV | 433 uV | 359 uV | 508 uV | met; an estimate from .noise plus kT/C |
+| isolation_tt, isolation (stage) | at least 40 dB at tt, 34 dB | 75.5 dB | no figure | 77.4 dB | met at tt; pending at ss_cold |
+| function_tt, function (stage) | at most 1% at tt, 2% | 0.461% | no figure | 1.041% | met at tt; pending at ss_cold |
+| wake (stage) | at most 1000 ns | 455 ns | no figure | 435 ns | pending at ss_cold |
+| power (stage) | at most 9 mW at tt | 3.88 mW | | 6.33 mW | met |
+| powerdown_current (sleep) | at most 5 uA at ff_hot | 0.39 uA | 0.29 uA | 24.4 uA | unmet, pending |
+| offset_x0 (offset) | sigma at most 4 mV | 4.80 mV | | | unmet, pending |
+| offset_x1r, x1i, x2, w (offset) | sigma at most 4 mV | 3.54, 3.15, 3.74, 3.73 mV | | | met |
+| weight_error (weight) | within +-0.015 | -0.0060 | -0.0392 | +0.0313 | met at tt, pending |
+| weight_error_mismatch (weight, 10 samples) | within +-0.015 | -0.0078 to +0.0110 | to -0.0457 | to +0.0351 | met at tt, pending |
+| droop (hold) | at most 1 mV at ff_hot | 0.0003 mV | 0.0003 mV | 0.001 mV | met |
+| bias_startup (bias) | at most 300 ns | 155 ns | 174 ns | 112 ns | met |
+| noise_x0 (noise), stretch | at most 600 uV | 433 uV | 360 uV | 509 uV | met; an estimate from .noise plus kT/C |
 | model_agreement, isolation_model | | | | | not built yet |
 | sequencer_bench, _reset, _setup, _hold, _route | | | | | not built yet |
 
@@ -62,11 +62,14 @@ The project's own rows hold cases from the design review:
 | Row | Bound | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | dr1_tracking_symmetry (track) | within +-0.2% at ss_cold | | 0.056% | | met |
-| dr2_reload_memory (stage) | within +-0.1% | | | | no figure yet, pending |
-| dr4_weight_compression (weight) | within +-0.3% | -0.18% | -0.33% | -0.12% | met at tt and ff_hot, pending |
+| dr2_reload_memory (stage) | within +-0.1% | -0.027% | no figure | +0.001% | pending at ss_cold |
+| dr4_weight_compression (weight) | within +-0.3% | -0.15% | -0.29% | -0.10% | met |
 | dr7_ready_late (bias) | at least 0 ns | 284 ns | 468 ns | 185 ns | met |
 | dr7_ramp_1us, dr7_ramp_1ms (bias_ramp) | at least 0 ns | 286 ns, 105 us | 615 ns, 89 us | 218 ns, 129 us | met |
 | break_before_make, _late (phase) | 0.3 to 1 ns | 0.56 to 0.68 ns | 0.71 to 0.83 ns | 0.47 to 0.58 ns | met |
+
+Power is specified at tt only, and the ss_cold cell is empty for the reason above. Every figure of a
+`make check` run is also in `build/signoff/ansdft4/report.json`.
 
 ## Ports
 
@@ -84,7 +87,7 @@ The project's own rows hold cases from the design review:
 | valid | out | high while the frame being read is good; low from power-down until the outputs have settled |
 | vdd, vss | supply | 1.7 to 1.9 V |
 
-The gain from one input sample to an output is 0.45 at tt, 0.37 at ss_cold and 0.51 at ff_hot
+The gain from one input sample to an output is 0.47 at tt, 0.38 at ss_cold and 0.53 at ff_hot
 against the 0.5 of the half transform (offset testbench, schematic, no mismatch). Outputs are taken
 at the falling clock edge in slot 3 of each frame, one frame and 3.5 slots after
 the frame's first sample. Each output is specified into 200 fF.
