@@ -187,7 +187,9 @@ Constant frames scatter at ss_cold
    the stage testbench gives no figure there. Solved for the four read lines, the scatter sits in
    whole lines and takes a few discrete values, proportional to each line's sample. A load switch
    opens while its hold still tracks at about 0.4 mV/ns, so a shift of the opening instant by 0.1 ns
-   in the transient's time grid is enough. A run with the circuit's ground moved to mid-supply, so
-   that the signal nodes sit near 0 V where the relative tolerance is tightest, scattered as much
-   and took as long. Not mended yet.
+   in the transient's time grid is enough. Runs of 1.3 us at ss_cold put the scatter in the
+   simulator: 0.040% at the testbench's settings, 0.025% with trtol = 7 (1.5 times the time points)
+   and 0.006% with reltol = 1e-5 (2.5 times the time points). Moving the circuit's ground to
+   mid-supply, so that the signal nodes sit near 0 V, changed nothing. A stage run at reltol 1e-5
+   would take about 100 minutes a corner, so the testbench's accuracy is not mended yet.
 

@@ -36,9 +36,8 @@ sigma of 20 fixed-seed mismatch samples at tt.
 The stage testbench runs the whole stage, its sequencer as kit cells, at each corner. At ss_cold its
 post script gives no figure: the last constant frames of the wake-up pattern differ by 0.068%, against
 the 0.05% to which they must agree. Frames of one constant pattern scatter by about 0.045% (sigma) at
-ss_cold and 0.035% at tt, in steps of one read line's gain, which points to how finely the transient
-resolves the instant each load switch opens while the hold still tracks. That has not been confirmed
-by a run at tighter tolerances yet.
+ss_cold and 0.035% at tt, in steps of one read line's gain. The scatter is the transient's own: a
+1.3 us run at ss_cold with reltol 1e-5 cut it to 0.006%, at 2.5 times the time points.
 
 | Row | Specification | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
