@@ -45,7 +45,7 @@ rrd_a srd_a rd_a 1k
 rrd_b srd_b rd_b 1k
 req seq eq 1k
 
-xdut inp inn r0p r0n r1p r1n r2p r2n r3p r3n ld_a0 ld_a1 ld_a2 ld_a3 ld_b0 ld_b1 ld_b2 ld_b3 rd_a rd_b eq vdd 0
+xdut inp inn r0p r0n r1p r1n r2p r2n r3p r3n ld_a0 ld_a1 ld_a2 ld_a3 ld_b0 ld_b1 ld_b2 ld_b3 rd_a rd_b eq pd vdd 0
 + delay_line
 
 * the read lines drive the matrix, with the bias, weight unit and followers behind it

@@ -14,7 +14,7 @@ rena sena ena 1k
 renb senb enb 1k
 
 * driver a loaded as rd: four cells, both sides, and the line along the bank
-xda ena pha phba vdd 0 phase_driver
+xda ena 0 pha phba vdd 0 phase_driver
 xra1 cm cm cm cm 0 vdd pha phba vdd 0 sample_cell
 xra2 cm cm cm cm 0 vdd pha phba vdd 0 sample_cell
 xra3 cm cm cm cm 0 vdd pha phba vdd 0 sample_cell
@@ -23,7 +23,7 @@ cwa pha 0 40f
 cwab phba 0 40f
 
 * driver b loaded as ld: one cell
-xdb enb phb phbb vdd 0 phase_driver
+xdb enb 0 phb phbb vdd 0 phase_driver
 xlb1 cm cm cm cm phb phbb 0 vdd vdd 0 sample_cell
 cwb phb 0 10f
 cwbb phbb 0 10f

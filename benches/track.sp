@@ -36,9 +36,9 @@ veq seq 0 pwl(0 0 5n 0 {5n+tr} {hi} 10n {hi} {10n+tr} 0 25n 0 {25n+tr} {hi} 30n 
 rld sld ld 1k
 rrd srd rd 1k
 req seq eq 1k
-xdld ld ph_ld phb_ld vdd 0 phase_driver
-xdrd rd ph_rd phb_rd vdd 0 phase_driver
-xdeq eq ph_eq phb_eq vdd 0 phase_driver
+xdld ld 0 ph_ld phb_ld vdd 0 phase_driver
+xdrd rd 0 ph_rd phb_rd vdd 0 phase_driver
+xdeq eq 0 ph_eq phb_eq vdd 0 phase_driver
 
 * cell under test
 xdut inp inn linep linen ph_ld phb_ld ph_rd phb_rd vdd 0 sample_cell

@@ -8,7 +8,7 @@ xsequencer clk pd ready coef0 coef1 coef2 ld_a0 ld_a1 ld_a2 ld_a3 ld_b0 ld_b1 ld
 + rd_a rd_b eq sel0 sel1 sel2 sel3 valid vdd vss sequencer
 
 xdelay inp inn r0p r0n r1p r1n r2p r2n r3p r3n ld_a0 ld_a1 ld_a2 ld_a3 ld_b0 ld_b1 ld_b2 ld_b3
-+ rd_a rd_b eq vdd vss delay_line
++ rd_a rd_b eq pd vdd vss delay_line
 
 xmatrix ib_m0 ib_m1 ib_m2 ib_m3 vcm r0p r0n r1p r1n r2p r2n r3p r3n
 + a0p a0n a1rp a1rn a1ip a1in a2p a2n vdd vss matrix

@@ -1,18 +1,18 @@
 .subckt delay_line inp inn r0p r0n r1p r1n r2p r2n r3p r3n ld_a0 ld_a1 ld_a2 ld_a3 ld_b0 ld_b1 ld_b2 ld_b3
-+ rd_a rd_b eq vdd vss
++ rd_a rd_b eq pd vdd vss
 
 * phase drivers
-xdla0 ld_a0 la0 la0b vdd vss phase_driver
-xdla1 ld_a1 la1 la1b vdd vss phase_driver
-xdla2 ld_a2 la2 la2b vdd vss phase_driver
-xdla3 ld_a3 la3 la3b vdd vss phase_driver
-xdlb0 ld_b0 lb0 lb0b vdd vss phase_driver
-xdlb1 ld_b1 lb1 lb1b vdd vss phase_driver
-xdlb2 ld_b2 lb2 lb2b vdd vss phase_driver
-xdlb3 ld_b3 lb3 lb3b vdd vss phase_driver
-xdra rd_a ra rab vdd vss phase_driver
-xdrb rd_b rb rbb vdd vss phase_driver
-xdeq eq qe qeb vdd vss phase_driver
+xdla0 ld_a0 pd la0 la0b vdd vss phase_driver
+xdla1 ld_a1 pd la1 la1b vdd vss phase_driver
+xdla2 ld_a2 pd la2 la2b vdd vss phase_driver
+xdla3 ld_a3 pd la3 la3b vdd vss phase_driver
+xdlb0 ld_b0 pd lb0 lb0b vdd vss phase_driver
+xdlb1 ld_b1 pd lb1 lb1b vdd vss phase_driver
+xdlb2 ld_b2 pd lb2 lb2b vdd vss phase_driver
+xdlb3 ld_b3 pd lb3 lb3b vdd vss phase_driver
+xdra rd_a pd ra rab vdd vss phase_driver
+xdrb rd_b pd rb rbb vdd vss phase_driver
+xdeq eq pd qe qeb vdd vss phase_driver
 
 * bank a
 xa0 inp inn r0p r0n la0 la0b ra rab vdd vss sample_cell

@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 C {devices/ipin.sym} -400 -400 0 0 {name=p1 lab=en}
+C {devices/ipin.sym} -400 -440 0 0 {name=p6 lab=pd}
 C {devices/opin.sym} -400 -360 0 0 {name=p2 lab=ph}
 C {devices/opin.sym} -400 -320 0 0 {name=p3 lab=phb}
 C {devices/iopin.sym} -400 -280 0 0 {name=p4 lab=vdd}
@@ -53,7 +54,7 @@ C {devices/lab_pin.sym} 580 400 0 0 {name=l30 sig_type=std_logic lab=late}
 C {devices/lab_pin.sym} 620 430 0 0 {name=l31 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 620 400 0 0 {name=l32 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=MPa1 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 -30 0 0 {name=l33 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1020 -30 0 0 {name=l33 sig_type=std_logic lab=vddg}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l34 sig_type=std_logic lab=on_b}
 C {devices/lab_pin.sym} 1020 30 0 0 {name=l35 sig_type=std_logic lab=a1}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l36 sig_type=std_logic lab=vdd}
@@ -72,10 +73,10 @@ T {taper by 3} 1350 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 200 0 0 {name=MNa2 L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 170 0 0 {name=l45 sig_type=std_logic lab=a2}
 C {devices/lab_pin.sym} 1280 200 0 0 {name=l46 sig_type=std_logic lab=a1}
-C {devices/lab_pin.sym} 1320 230 0 0 {name=l47 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1320 230 0 0 {name=l47 sig_type=std_logic lab=vssg}
 C {devices/lab_pin.sym} 1320 200 0 0 {name=l48 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MPa3 L=0.15 W=48 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 -30 0 0 {name=l49 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1620 -30 0 0 {name=l49 sig_type=std_logic lab=vddg}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l50 sig_type=std_logic lab=a2}
 C {devices/lab_pin.sym} 1620 30 0 0 {name=l51 sig_type=std_logic lab=ph}
 C {devices/lab_pin.sym} 1620 0 0 0 {name=l52 sig_type=std_logic lab=vdd}
@@ -86,7 +87,7 @@ C {devices/lab_pin.sym} 1580 200 0 0 {name=l54 sig_type=std_logic lab=a2}
 C {devices/lab_pin.sym} 1620 230 0 0 {name=l55 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1620 200 0 0 {name=l56 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 0 0 0 {name=MPb1 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1920 -30 0 0 {name=l57 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1920 -30 0 0 {name=l57 sig_type=std_logic lab=vddg}
 C {devices/lab_pin.sym} 1880 0 0 0 {name=l58 sig_type=std_logic lab=on_b}
 C {devices/lab_pin.sym} 1920 30 0 0 {name=l59 sig_type=std_logic lab=b1}
 C {devices/lab_pin.sym} 1920 0 0 0 {name=l60 sig_type=std_logic lab=vdd}
@@ -105,7 +106,7 @@ T {as MPa3} 2250 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 200 0 0 {name=MNb2 L=0.15 W=24 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2220 170 0 0 {name=l69 sig_type=std_logic lab=phb}
 C {devices/lab_pin.sym} 2180 200 0 0 {name=l70 sig_type=std_logic lab=b1}
-C {devices/lab_pin.sym} 2220 230 0 0 {name=l71 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2220 230 0 0 {name=l71 sig_type=std_logic lab=vssg}
 C {devices/lab_pin.sym} 2220 200 0 0 {name=l72 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 0 800 0 0 {name=CW1 m=1 value=2f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 0 770 0 0 {name=l73 sig_type=std_logic lab=en}
@@ -138,3 +139,38 @@ C {devices/lab_pin.sym} 0 1030 0 0 {name=l90 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 200 1000 0 0 {name=CW10 m=1 value=5f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 200 970 0 0 {name=l91 sig_type=std_logic lab=phb}
 C {devices/lab_pin.sym} 200 1030 0 0 {name=l92 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 0 0 0 {name=MPh L=0.15 W=96 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2520 -30 0 0 {name=l93 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2480 0 2 0 {name=l94 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 2520 30 0 0 {name=l95 sig_type=std_logic lab=vddg}
+C {devices/lab_pin.sym} 2520 0 0 0 {name=l96 sig_type=std_logic lab=vdd}
+T {cuts the turn-on pull-ups in power-down, twice their width} 2550 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 200 0 0 {name=MNf L=0.15 W=48 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2520 170 0 0 {name=l97 sig_type=std_logic lab=vssg}
+C {devices/lab_pin.sym} 2480 200 2 0 {name=l98 sig_type=std_logic lab=pdb}
+C {devices/lab_pin.sym} 2520 230 0 0 {name=l99 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2520 200 0 0 {name=l100 sig_type=std_logic lab=vss}
+T {cuts the turn-on pull-downs in power-down, twice their width} 2550 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 0 0 0 {name=MPi L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2820 -30 0 0 {name=l101 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2780 0 2 0 {name=l102 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 2820 30 0 0 {name=l103 sig_type=std_logic lab=pdb}
+C {devices/lab_pin.sym} 2820 0 0 0 {name=l104 sig_type=std_logic lab=vdd}
+T {static, long to leak little} 2850 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 200 0 0 {name=MNi L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2820 170 0 0 {name=l105 sig_type=std_logic lab=pdb}
+C {devices/lab_pin.sym} 2780 200 2 0 {name=l106 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 2820 230 0 0 {name=l107 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2820 200 0 0 {name=l108 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 400 1000 0 0 {name=CW11 m=1 value=6f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 400 970 0 0 {name=l109 sig_type=std_logic lab=vddg}
+C {devices/lab_pin.sym} 400 1030 0 0 {name=l110 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 600 1000 0 0 {name=CW12 m=1 value=4f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 600 970 0 0 {name=l111 sig_type=std_logic lab=vssg}
+C {devices/lab_pin.sym} 600 1030 0 0 {name=l112 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 800 1000 0 0 {name=CW13 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 800 970 0 0 {name=l113 sig_type=std_logic lab=pdb}
+C {devices/lab_pin.sym} 800 1030 0 0 {name=l114 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 1000 1000 0 0 {name=CW14 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1000 970 0 0 {name=l115 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 1000 1030 0 0 {name=l116 sig_type=std_logic lab=vss}
