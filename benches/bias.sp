@@ -1,9 +1,13 @@
 bias start-up from power-down with the real load on every pin
 .param vdd=1.8
 
-* supply and power-down input, released at 100 ns with a 200 ps edge through 500 ohm
+* supply and power-down input, released at 100 ns with a 200 ps edge through 500 ohm,
+* then pulses of 5, 20 and 100 ns from settled operation
 vsup vdd 0 {vdd}
-vpd pdsrc 0 pwl(0 {vdd} 100n {vdd} 100.2n 0)
+vpd pdsrc 0 pwl(0 {vdd} 100n {vdd} 100.2n 0
++ 1600n 0 1600.2n {vdd} 1605n {vdd} 1605.2n 0
++ 2600n 0 2600.2n {vdd} 2620n {vdd} 2620.2n 0
++ 3600n 0 3600.2n {vdd} 3700n {vdd} 3700.2n 0)
 rpd pdsrc pd 500
 
 xdut pd ready vcm ib_m0 ib_m1 ib_m2 ib_m3 ib_w ib_f0 ib_f1 ib_f2 ib_f3 ib_f4 vdd 0 bias
@@ -37,41 +41,58 @@ xrdy_p rdy_y ready vlog vlog sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15 nf=1 ad=0.29
 .save v(ready) v(vdd) v(vcm) i(vsup) i(vmeas_w) @m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[id]
 
 .control
-tran 0.5n 1.5u
+tran 0.5n 4.6u
 let trel = 100.1e-9
 let icore = @m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[id]
-meas tran ifinal avg icore from=1.3u to=1.5u
-meas tran iout avg i(vmeas_w) from=1.3u to=1.5u
-meas tran vcmfinal avg v(vcm) from=1.3u to=1.5u
-let psupply = -i(vsup)*v(vdd)
-meas tran psup avg psupply from=1.0u to=1.5u
-meas tran isleep avg i(vsup) from=20n to=95n
+* a dead bias must not pass on its own end value: unless the current crosses half of its
+* 20 uA design value within 1 us of the release, start_ns reads that bound and nothing else prints
+meas tran imax max icore from=100n to=1.1u
+if imax lt 10e-6
+  echo "start_ns = 1000"
+else
+  meas tran ifinal avg icore from=1.3u to=1.5u
+  meas tran iout avg i(vmeas_w) from=1.3u to=1.5u
+  meas tran vcmfinal avg v(vcm) from=1.3u to=1.5u
+  let psupply = -i(vsup)*v(vdd)
+  meas tran psup avg psupply from=1.0u to=1.5u
+  meas tran isleep avg i(vsup) from=20n to=95n
 
-* a dead bias must not pass on its own end value: the current has to cross half of its
-* 20 uA design value within 1 us of the release, or this measure fails and nothing prints
-meas tran thalf when icore=10u rise=1 from=100n to=1.1u
+  let err = abs(icore/ifinal - 1)
+  meas tran tsettle when err=0.05 cross=last from=100n to=1.5u
+  meas tran tband when err=0.1 cross=1
+  let rdy = v(ready) - 0.5*v(vdd)
+  meas tran tready when rdy=0 rise=1
 
-let err = abs(icore/ifinal - 1)
-meas tran tsettle when err=0.05 cross=last
-meas tran tband when err=0.1 cross=1
-let rdy = v(ready) - 0.5*v(vdd)
-meas tran tready when rdy=0 rise=1
+  * short pulses: ready must fall, and rise again only once the current is back within 10%
+  meas tran tband5 when err=0.1 fall=last from=1.6u to=2.6u
+  meas tran tready5 when rdy=0 rise=1 from=1.6u to=2.6u
+  meas tran tband20 when err=0.1 fall=last from=2.6u to=3.6u
+  meas tran tready20 when rdy=0 rise=1 from=2.6u to=3.6u
+  meas tran tband100 when err=0.1 fall=last from=3.6u to=4.6u
+  meas tran tready100 when rdy=0 rise=1 from=3.6u to=4.6u
 
-let start_ns = (tsettle - trel)*1e9 + 0*thalf
-let ready_ns = (tready - trel)*1e9
-let ready_margin_ns = (tready - tband)*1e9
-let i_core_ua = ifinal*1e6
-let i_out_ua = iout*1e6
-let vcm_mv = vcmfinal*1e3
-let power_uw = psup*1e6
-let idd_pd_ua = -isleep*1e6
-echo "start_ns = $&start_ns"
-echo "i_core_ua = $&i_core_ua"
-echo "i_out_ua = $&i_out_ua"
-echo "vcm_mv = $&vcm_mv"
-echo "ready_ns = $&ready_ns"
-echo "ready_margin_ns = $&ready_margin_ns"
-echo "power_uw = $&power_uw"
-echo "idd_pd_ua = $&idd_pd_ua"
+  let start_ns = (tsettle - trel)*1e9
+  let ready_ns = (tready - trel)*1e9
+  let ready_margin_ns = (tready - tband)*1e9
+  let pulse5_margin_ns = (tready5 - tband5)*1e9
+  let pulse20_margin_ns = (tready20 - tband20)*1e9
+  let pulse100_margin_ns = (tready100 - tband100)*1e9
+  let i_core_ua = ifinal*1e6
+  let i_out_ua = iout*1e6
+  let vcm_mv = vcmfinal*1e3
+  let power_uw = psup*1e6
+  let idd_pd_ua = -isleep*1e6
+  echo "start_ns = $&start_ns"
+  echo "i_core_ua = $&i_core_ua"
+  echo "i_out_ua = $&i_out_ua"
+  echo "vcm_mv = $&vcm_mv"
+  echo "ready_ns = $&ready_ns"
+  echo "ready_margin_ns = $&ready_margin_ns"
+  echo "pulse5_margin_ns = $&pulse5_margin_ns"
+  echo "pulse20_margin_ns = $&pulse20_margin_ns"
+  echo "pulse100_margin_ns = $&pulse100_margin_ns"
+  echo "power_uw = $&power_uw"
+  echo "idd_pd_ua = $&idd_pd_ua"
+end
 .endc
 .end
