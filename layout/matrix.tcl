@@ -8,13 +8,13 @@ set tail_nf 3
 set cascode_w 20
 set cascode_l 0.5
 set cascode_nf 2
-set diode_w 7
+set diode_w 4.67
 set diode_l 3
 set diode_nf 1
 set rdeg_w 2
-set rdeg_l 14
+set rdeg_l 21
 set load_w 8
-set load_l 60
+set load_l 50
 set cap_w 10
 set cap_l 10
 

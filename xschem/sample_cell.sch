@@ -26,10 +26,10 @@ C {devices/lab_pin.sym} -20 200 0 0 {name=l6 sig_type=std_logic lab=ldb}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l7 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l8 sig_type=std_logic lab=vdd}
 T {L 0.35 is the shortest lvt pfet; carries the top of the range} 50 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 100 0 0 {name=Cp model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 100 0 0 {name=Cp model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 70 0 0 {name=l9 sig_type=std_logic lab=holdp}
 C {devices/lab_pin.sym} 300 130 0 0 {name=l10 sig_type=std_logic lab=vss}
-T {1.04 to 1.30 pF over corners; small for tracking} 350 80 0 0 0.2 0.2 {}
+T {1.48 pF at tt, near the 1.5 pF ceiling, for r near 0.4} 350 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 400 0 0 {name=MNp2 L=0.15 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 370 0 0 {name=l11 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l12 sig_type=std_logic lab=rd}
@@ -66,7 +66,7 @@ C {devices/lab_pin.sym} 980 200 0 0 {name=l32 sig_type=std_logic lab=ldb}
 C {devices/lab_pin.sym} 1020 170 0 0 {name=l33 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 1020 200 0 0 {name=l34 sig_type=std_logic lab=vdd}
 T {as MPp1} 1050 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 100 0 0 {name=Cn model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 100 0 0 {name=Cn model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 70 0 0 {name=l35 sig_type=std_logic lab=holdn}
 C {devices/lab_pin.sym} 1300 130 0 0 {name=l36 sig_type=std_logic lab=vss}
 T {as Cp} 1350 80 0 0 0.2 0.2 {}
