@@ -13,7 +13,7 @@ rpd pdsrc pd 500
 xdut pd ready vcm ib_m0 ib_m1 ib_m2 ib_m3 ib_w ib_f0 ib_f1 ib_f2 ib_f3 ib_f4 vdd 0 bias
 
 * each block's local diode (10 uA, about 0.7 V) and the tail and sink gates on its vbn,
-* as inverted nfet_01v8 area: 2.5 pF per adder, 7 pF for the weight unit (40 uA), 0.3 pF per follower
+* as inverted nfet_01v8 area: 2.5 pF per adder, 0.3 pF per follower
 .subckt vbn_load ib wg=1 lg=1
 xdio ib ib 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
 xgate 0 ib 0 0 sky130_fd_pr__nfet_01v8 W={wg} L={lg} nf=1 ad={wg*0.29} as={wg*0.29} pd={2*(wg+0.29)} ps={2*(wg+0.29)} nrd={0.29/wg} nrs={0.29/wg}
@@ -23,7 +23,15 @@ xl_m1 ib_m1 vbn_load wg=35 lg=10
 xl_m2 ib_m2 vbn_load wg=35 lg=10
 xl_m3 ib_m3 vbn_load wg=35 lg=10
 vmeas_w ib_w ib_w_load 0
-xl_w ib_w_load vbn_load wg=64 lg=16
+
+* the weight unit itself, at code 4, its inputs at the X1r adder's output common mode
+vwin win_src 0 {vdd-0.36}
+rwinp win_src winp 2k
+rwinn win_src winn 2k
+rwsel vdd wsel 1k
+xw ib_w_load winp winn wsel wsel wsel wsel woutp woutn vdd 0 weight_unit
+cwoutp woutp 0 0.3p
+cwoutn woutn 0 0.3p
 xl_f0 ib_f0 vbn_load wg=4.25 lg=10
 xl_f1 ib_f1 vbn_load wg=4.25 lg=10
 xl_f2 ib_f2 vbn_load wg=4.25 lg=10
@@ -39,6 +47,7 @@ xrdy_n rdy_y ready 0 0 sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 nf=1 ad=0.1885 as=0
 xrdy_p rdy_y ready vlog vlog sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 
 .save v(ready) v(vdd) v(vcm) i(vsup) i(vmeas_w) @m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[id]
+.save @m.xw.xma.msky130_fd_pr__nfet_01v8_lvt[id]
 
 .control
 tran 0.5n 4.6u
@@ -72,6 +81,12 @@ else
   meas tran tready100 when rdy=0 rise=1 from=3.6u to=4.6u
 
   let start_ns = (tsettle - trel)*1e9
+
+  * the weight unit's own loop, a self-biased block too
+  let iloop = @m.xw.xma.msky130_fd_pr__nfet_01v8_lvt[id]
+  meas tran iloopfinal avg iloop from=1.3u to=1.5u
+  meas tran iloopmax max iloop from=100n to=1.1u
+  let weight_loop_ua = iloopfinal*1e6
   let ready_ns = (tready - trel)*1e9
   let ready_margin_ns = (tready - tband)*1e9
   let pulse5_margin_ns = (tready5 - tband5)*1e9
@@ -83,6 +98,15 @@ else
   let power_uw = psup*1e6
   let idd_pd_ua = -isleep*1e6
   echo "start_ns = $&start_ns"
+  if iloopmax lt 8e-6
+    echo "weight_start_ns = 1000"
+  else
+    let errloop = abs(iloop/iloopfinal - 1)
+    meas tran tloop when errloop=0.05 cross=last from=100n to=1.5u
+    let weight_start_ns = (tloop - trel)*1e9
+    echo "weight_start_ns = $&weight_start_ns"
+  end
+  echo "weight_loop_ua = $&weight_loop_ua"
   echo "i_core_ua = $&i_core_ua"
   echo "i_out_ua = $&i_out_ua"
   echo "vcm_mv = $&vcm_mv"

@@ -2,7 +2,6 @@ delay line hold bench
 
 .param vdd=1.8
 .include spice/delay_line.spice
-.include spice/matrix.spice
 
 * supply
 vsup vdd 0 {vdd}

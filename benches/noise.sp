@@ -1,109 +1,135 @@
 ansdft4 noise of Re X(0), referred to one input sample
 .param vdd=1.8
-.include spice/matrix.spice
+.include ../spice/delay_line.spice
 
-vdd vdd 0 {vdd}
+vsupply vdd 0 {vdd}
 
 * bias
-* stand-in for the bias cell: a beta multiplier of nfet_01v8_lvt and res_high_po, so that gm·R holds
-* over the corners as the bias cell's does, into a pfet mirror with one 10 uA output a block
-xmn1 bn bn 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
-xmn2 bp bn sb 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=8 m=8
-xrb sb 0 0 sky130_fd_pr__res_high_po W=1 L=22 mult=1 m=1
-xmp1 bp bp vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0 mult=1 m=1
-xmp2 bn bp vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0 mult=1 m=1
-xmm0 ib_m0 bp vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0 mult=1 m=1
-xmm1 ib_m1 bp vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0 mult=1 m=1
-xmm2 ib_m2 bp vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0 mult=1 m=1
-xmm3 ib_m3 bp vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0 mult=1 m=1
-xmf0 ib_f0 bp vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0 mult=1 m=1
-* the operating point starts the multiplier from these guesses
-.nodeset v(bn)=0.5 v(bp)=1.0
-xrtop vdd vcm 0 sky130_fd_pr__res_high_po W=1 L=100 mult=1 m=1
-xrbot vcm 0 0 sky130_fd_pr__res_high_po W=1 L=100 mult=1 m=1
-cvcm vcm 0 10p
+vpd pdsrc 0 0
+rpd pdsrc pd 1k
+xbias pd ready vcm ib_m0 ib_m1 ib_m2 ib_m3 ib_w ib_f0 ib_f1 ib_f2 ib_f3 ib_f4 vdd 0 bias
+cready ready 0 5f
 
-* read lines
-* each side is driven through a read switch's 300 ohm; vin is one input sample at lane 0
-vline line 0 0.9
-vin r0p_src line dc 0 ac 0.5
-vinn line r0n_src dc 0 ac 0.5
-rr0p r0p_src r0p 300
-rr0n r0n_src r0n 300
-rr1p line r1p 300
-rr1n line r1n 300
-rr2p line r2p 300
-rr2n line r2n 300
-rr3p line r3p 300
-rr3n line r3n 300
+* input at its common mode
+vincm incm 0 0.9
+rinp incm inp 500
+rinn incm inn 500
 
-* both banks' cells on every line, read switches open
-vdd_on on 0 {vdd}
-xa0 line line r0p r0n 0 on 0 on vdd 0 sample_cell
-xb0 line line r0p r0n 0 on 0 on vdd 0 sample_cell
-xa1 line line r1p r1n 0 on 0 on vdd 0 sample_cell
-xb1 line line r1p r1n 0 on 0 on vdd 0 sample_cell
-xa2 line line r2p r2n 0 on 0 on vdd 0 sample_cell
-xb2 line line r2p r2n 0 on 0 on vdd 0 sample_cell
-xa3 line line r3p r3n 0 on 0 on vdd 0 sample_cell
-xb3 line line r3p r3n 0 on 0 on vdd 0 sample_cell
+* phases: bank a is read, bank b loads
+vld_a s_ld_a 0 0
+vld_b s_ld_b 0 {vdd}
+vrd_a s_rd_a 0 {vdd}
+vrd_b s_rd_b 0 0
+veq s_eq 0 0
+rld_a0 s_ld_a ld_a0 1k
+rld_a1 s_ld_a ld_a1 1k
+rld_a2 s_ld_a ld_a2 1k
+rld_a3 s_ld_a ld_a3 1k
+rld_b0 s_ld_b ld_b0 1k
+rld_b1 s_ld_b ld_b1 1k
+rld_b2 s_ld_b ld_b2 1k
+rld_b3 s_ld_b ld_b3 1k
+rrd_a s_rd_a rd_a 1k
+rrd_b s_rd_b rd_b 1k
+req s_eq eq 1k
 
-xmatrix ib_m0 ib_m1 ib_m2 ib_m3 vcm r0p r0n r1p r1n r2p r2n r3p r3n x0p x0n x1rp x1rn x1ip x1in x2p x2n vdd 0 matrix
-xf0 ib_f0 x0p x0n p0 n0 vdd 0 follower
-cp0 p0 0 200f
-cn0 n0 0 200f
-* the other adders carry their followers' gates
-xf1 ib_f0 x1rp x1rn p1 n1 vdd 0 follower
-xf2 ib_f0 x1ip x1in p2 n2 vdd 0 follower
-xf3 ib_f0 x2p x2n p3 n3 vdd 0 follower
-cp1 p1 0 200f
-cn1 n1 0 200f
-cp2 p2 0 200f
-cn2 n2 0 200f
-cp3 p3 0 200f
-cn3 n3 0 200f
+* read-line levels
+* .noise takes its operating point from the circuit it analyses, so no switch can close for the
+* operating point alone. each read line takes the input common mode through an inductor, open above
+* a few hertz, and the bank being read takes it through its closed read switches.
+lr0p incm r0p 1e9
+lr0n incm r0n 1e9
+lr1p incm r1p 1e9
+lr1n incm r1n 1e9
+lr2p incm r2p 1e9
+lr2n incm r2n 1e9
+lr3p incm r3p 1e9
+lr3n incm r3n 1e9
 
-* one hold, loading through 500 ohm, for its kT/C and its capacitance
-vhold hold_src 0 0.9
-vhac hold_in hold_src dc 0 ac 1
-rhp hold_in hp 500
-rhn hold_src hn 500
-xhold hp hn hold_outp hold_outn on 0 0 on vdd 0 sample_cell
-chop hold_outp 0 1f
-chon hold_outn 0 1f
+* charge into read line 0, for the gain from a held sample
+iline r0n r0p dc 0 ac 1
+
+xdelay inp inn r0p r0n r1p r1n r2p r2n r3p r3n ld_a0 ld_a1 ld_a2 ld_a3 ld_b0 ld_b1 ld_b2 ld_b3 rd_a rd_b eq pd vdd 0 delay_line
+xmatrix ib_m0 ib_m1 ib_m2 ib_m3 vcm r0p r0n r1p r1n r2p r2n r3p r3n a0p a0n a1rp a1rn a1ip a1in a2p a2n vdd 0 matrix
+
+* weight unit at code 4
+vsel ssel 0 {vdd}
+rsel0 ssel sel0 1k
+rsel1 ssel sel1 1k
+rsel2 ssel sel2 1k
+rsel3 ssel sel3 1k
+xweight ib_w a1rp a1rn sel0 sel1 sel2 sel3 awp awn vdd 0 weight_unit
+
+* followers
+xf0 ib_f0 a0p a0n x0p x0n vdd 0 follower
+xf1r ib_f1 a1rp a1rn x1rp x1rn vdd 0 follower
+xf1i ib_f2 a1ip a1in x1ip x1in vdd 0 follower
+xf2 ib_f3 a2p a2n x2p x2n vdd 0 follower
+xfw ib_f4 awp awn wp wn vdd 0 follower
+cx0p x0p 0 200f
+cx0n x0n 0 200f
+cx1rp x1rp 0 200f
+cx1rn x1rn 0 200f
+cx1ip x1ip 0 200f
+cx1in x1in 0 200f
+cx2p x2p 0 200f
+cx2n x2n 0 200f
+cwp wp 0 200f
+cwn wn 0 200f
 
 .control
+* KLU gives wrong .noise results
 option sparse
 
-* capacitance of a hold and of a read line side, at 1 MHz
+* operating point of the read
+op
+let supply = v(vdd)
+let line_v = v(r0p)
+let hold_v = v(xdelay.xa0.holdp)
+let ready_v = v(ready)
+let kelvin = @rpd[temp] + 273.15
+set point = $curplot
+
+* the X(0) path during a read, in the band the outputs carry
+* the summary argument keeps each device's share, so the load resistors' noise can be checked
+noise v(x0p, x0n) iline dec 20 1e3 1e10 1000
+set pathnoise = $curplot
+
+* read line 0 with its hold, then alone with bank a loading
 ac lin 1 1e6 1e6
-let chold = abs(imag(i(vhac))) / (2 * pi * 1e6)
-let cline = abs(imag(i(vin))) / (2 * pi * 1e6 * 0.5)
-let gain = abs(v(p0) - v(n0))
-let ratio = cline / chold
-print chold cline ratio gain
+set withhold = $curplot
+setplot $point
+alter vrd_a dc = 0
+alter vld_a dc = $&supply
+ac lin 1 1e6 1e6
+set linealone = $curplot
 
-* kT/C of one held differential sample, integrated over every frequency
-noise v(xhold.holdp, xhold.holdn) vhac dec 20 1e3 1e12
-setplot noise2
-let holds_uv = sqrt(4) * onoise_total * 1e6
-print onoise_total
+* each figure reads the plot of its own analysis, so a failed analysis leaves it undefined
+let ctotal = 2 / (2 * pi * 1e6 * abs({$withhold}.r0p - {$withhold}.r0n))
+let cline = 2 / (2 * pi * 1e6 * abs({$linealone}.r0p - {$linealone}.r0n))
+let chold = ctotal - cline
+let r = cline / chold
+let gain = abs({$withhold}.x0p - {$withhold}.x0n) / abs({$withhold}.r0p - {$withhold}.r0n)
+let output_uv = 1e6 * {$pathnoise}.onoise_total
+print {$point}.line_v {$point}.hold_v {$point}.ready_v
+print output_uv gain
 
-* adders and followers, output noise in the band the outputs carry
-noise v(p0, n0) vin dec 20 1e3 1e10
-setplot noise4
-let path_uv = onoise_total / ac1.gain * (1 + ac1.ratio) * 1e6
-
-* an estimate from .noise plus kT/C; ngspice has no periodic noise analysis
-let holds_uv = noise2.holds_uv
+* four holds on X(0), each with the kT/C of its load and the share of its read line's reset at eq
+let holds_uv = 1e6 * sqrt(4 * 2 * boltz * {$point}.kelvin * (1 + r) / chold)
+* a held sample reaches the line divided by 1 + r
+let path_uv = output_uv * (1 + r) / gain
 let x0_uv = sqrt(path_uv ^ 2 + holds_uv ^ 2)
-let chold_pf = ac1.chold * 1e12
-let cline_pf = ac1.cline * 1e12
-let r = ac1.ratio
-if ac1.gain < 0.3
-  echo "error: the X0 path has no gain, so its bias did not start"
-else
+let chold_pf = chold * 1e12
+let cline_pf = cline * 1e12
+
+* the bias must have started and the path must have gain. The extracted matrix renames its devices,
+* so the poly loads' own noise is not read here; on the schematic the X(0) load gave 49 uV at tt
+let valid = ({$point}.ready_v gt {$point}.supply / 2) and (gain gt 0.3) and (r gt 0.1) and (r lt 1.5)
+* an estimate from .noise plus kT/C; ngspice has no periodic noise analysis
+if valid
   print chold_pf cline_pf r holds_uv path_uv x0_uv
+else
+  echo "error: no figure; see the checks above"
 end
 .endc
 .end

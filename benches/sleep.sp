@@ -2,7 +2,6 @@ ansdft4 sleep: supply current in power-down with the clock running
 .param vdd=1.8
 .include ../spice/ansdft4.spice
 .include ../spice/delay_line.spice
-.include ../spice/matrix.spice
 .include ../build/sequencer.spice
 
 vsupply vdd 0 {vdd}

@@ -9,14 +9,6 @@ rpd pdsrc pd 1k
 xbias pd ready vcm ib_m0 ib_m1 ib_m2 ib_m3 ib_w ib_f0 ib_f1 ib_f2 ib_f3 ib_f4 vdd 0 bias
 cready ready 0 5f
 
-* the outputs not used here feed diodes as the blocks' own would
-xdm0 ib_m0 ib_m0 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
-xdm2 ib_m2 ib_m2 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
-xdm3 ib_m3 ib_m3 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
-xdf0 ib_f0 ib_f0 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
-xdf2 ib_f2 ib_f2 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
-xdf3 ib_f3 ib_f3 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
-
 * read lines: r0 carries +a, r2 carries -a, so Re X(1) = r0 - r2 = 2a
 vr0p r0p_src 0 pwl(
 + 0n 0.9000 100n 0.9000 100.2n 0.9050 140n 0.9050 140.2n 0.8950 180n 0.8950 180.2n 0.9370
@@ -75,19 +67,29 @@ rr0p r0p_src r0p 500
 rr0n r0n_src r0n 500
 rr2p r2p_src r2p 500
 rr2n r2n_src r2n 500
-* two more pair gates and the read switches on every line
-cr0p r0p 0 0.5p
-cr0n r0n 0 0.5p
-cr2p r2p 0 0.5p
-cr2n r2n 0 0.5p
+* r1 and r3 held at the common mode
+vline line_src 0 0.9
+rr1p line_src r1p 500
+rr1n line_src r1n 500
+rr3p line_src r3p 500
+rr3n line_src r3n 500
+* read switches and bank wiring on every line
+cr0p r0p 0 0.2p
+cr0n r0n 0 0.2p
+cr1p r1p 0 0.2p
+cr1n r1n 0 0.2p
+cr2p r2p 0 0.2p
+cr2n r2n 0 0.2p
+cr3p r3p 0 0.2p
+cr3n r3n 0 0.2p
 
 rsel0 sel0_src sel0 1k
 rsel1 sel1_src sel1 1k
 rsel2 sel2_src sel2 1k
 rsel3 sel3_src sel3 1k
 
-* re x(1) path and w path
-xadd ib_m1 r0p r0n r2n r2p vcm vcm vcm vcm x1rp x1rn vdd 0 adder
+* re x(1) path through the matrix, and w path
+xmatrix ib_m0 ib_m1 ib_m2 ib_m3 vcm r0p r0n r1p r1n r2p r2n r3p r3n a0p a0n x1rp x1rn a1ip a1in a2p a2n vdd 0 matrix
 xweight ib_w x1rp x1rn sel0 sel1 sel2 sel3 wp wn vdd 0 weight_unit
 xfx ib_f1 x1rp x1rn xp xn vdd 0 follower
 xfw ib_f4 wp wn yp yn vdd 0 follower
@@ -95,6 +97,17 @@ cxp xp 0 200f
 cxn xn 0 200f
 cyp yp 0 200f
 cyn yn 0 200f
+
+* the other lanes into their followers
+xf0 ib_f0 a0p a0n f0p f0n vdd 0 follower
+xf2 ib_f2 a1ip a1in f2p f2n vdd 0 follower
+xf3 ib_f3 a2p a2n f3p f3n vdd 0 follower
+cf0p f0p 0 200f
+cf0n f0n 0 200f
+cf2p f2p 0 200f
+cf2n f2n 0 200f
+cf3p f3p 0 200f
+cf3n f3n 0 200f
 
 .save v(xp) v(xn) v(yp) v(yn)
 .control

@@ -45,15 +45,15 @@ xe3nb r3n qe r3p vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=20 nf=2 ad=2.9 as=5.8 
 xe3pa r3p qeb r3n vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0.0145 nrs=0.0145
 xe3pb r3n qeb r3p vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0.0145 nrs=0.0145
 
-* wire loads: read lines run past both banks and into three adders
-cwr0p r0p vss 50f
-cwr0n r0n vss 50f
-cwr1p r1p vss 50f
-cwr1n r1n vss 50f
-cwr2p r2p vss 50f
-cwr2n r2n vss 50f
-cwr3p r3p vss 50f
-cwr3n r3n vss 50f
+* wire loads: read lines run past both banks to the matrix, which brings its own
+cwr0p r0p vss 30f
+cwr0n r0n vss 30f
+cwr1p r1p vss 30f
+cwr1n r1n vss 30f
+cwr2p r2p vss 30f
+cwr2n r2n vss 30f
+cwr3p r3p vss 30f
+cwr3n r3n vss 30f
 
 * wire loads: input lines along eight cells
 cwinp inp vss 40f
