@@ -10,9 +10,9 @@ NETLISTS := $(LEAF_CELLS:%=build/xschem/%.spice)
 SEQUENCER_PORTS := clk pd ready coef0 coef1 coef2 ld_a0 ld_a1 ld_a2 ld_a3 ld_b0 ld_b1 ld_b2 ld_b3 \
 	rd_a rd_b eq sel0 sel1 sel2 sel3 valid vdd vss
 
-.PHONY: all netlists stimulus test check demo clean
+.PHONY: all netlists stimulus test check demo crossed clean layout
 
-all: netlists build/sequencer.spice
+all: netlists build/sequencer.spice build/layout/matrix.gds build/layout/matrix_lvs.spice
 
 netlists: $(NETLISTS)
 
@@ -30,21 +30,49 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $< >build/xschem/$*.log 2>&1
 	@test -s $@ || { cat build/xschem/$*.log; exit 1; }
 
-benches/stage_stimulus.spice: ansdft4/stimulus.py
-	$(PYTHON) -m ansdft4.stimulus $@
+# drawn matrix, its LVS schematic and its picture
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-stimulus: benches/stage_stimulus.spice
+layout: build/layout/matrix.gds build/layout/matrix_lvs.spice doc/matrix_layout.png
+
+build/layout/matrix.gds: layout/matrix.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/matrix.tcl >build/layout.log 2>&1 </dev/null || { cat build/layout.log; exit 1; }
+	@test -s $@ || { cat build/layout.log; exit 1; }
+
+build/layout/matrix_lvs.spice: spice/matrix.spice build/xschem/adder.spice
+	@mkdir -p build/layout
+	cat $^ >$@
+
+doc/matrix_layout.png: build/layout/matrix.gds layout/picture.py
+	klayout -zz -r layout/picture.py -rd gds=$< -rd png=$@
+
+STIMULI := $(foreach part,wake function tone ramp,benches/stage_$(part).spice)
+
+$(STIMULI) &: ansdft4/stimulus.py
+	$(PYTHON) -m ansdft4.stimulus
+
+stimulus: $(STIMULI)
 
 test: all
 	$(PYTHON) -m pytest -q tests
 
 check: test
+	signoff run signoff/matrix.toml
 	signoff run signoff/ansdft4.toml
 
 # the stage at tt, frame by frame
 demo: all
 	signoff sim signoff/ansdft4.toml stage --corner tt --out build/demo
-	@cat build/demo/spec/stage/tt/frames.txt
+	@for part in wake function tone; do echo "== $$part"; cat build/demo/spec/stage/tt/$$part/frames.txt; done
+
+# block testbenches at the corners beyond the locked three, outside CI
+CROSSED_BENCHES := bias track phase hold weight offset sleep noise
+crossed: all
+	for corner in ss_cold_rc_low ff_hot_low_supply ss_hot ff_cold; do \
+		signoff sim tools/crossed.toml $(CROSSED_BENCHES) --corner $$corner --samples 0 -j 2 --out build/crossed/$$corner || echo "signoff sim exited non-zero at $$corner"; \
+	done
+	$(PYTHON) tools/crossed_table.py build/crossed "$(CROSSED_BENCHES)"
 
 clean:
 	rm -rf build

@@ -1,18 +1,9 @@
-ansdft4 stage: wake-up, frame error, bin isolation and power
-.param vdd=1.8
-.option reltol=1e-4 klu trtol=20
-.include ../spice/ansdft4.spice
-.include ../spice/delay_line.spice
-.include ../spice/matrix.spice
-.include ../build/sequencer.spice
-.include stage_stimulus.spice
-
-vsupply vdd 0 {vdd}
+* the stage testbench around the cell; each part adds its supply, pd and input stimulus
+.option klu trtol=20
 
 * clock rising at every 10 ns, inputs change on the falling edge
 vclk clksrc 0 pulse(0 {vdd} 9.9n 0.2n 0.2n 4.8n 10n)
 rclk clksrc clk 100
-vpd pdsrc 0 pwl(0 {vdd} 99.9n {vdd} 100.1n 0)
 rpd pdsrc pd 1k
 rcoef0 coefsrc0 coef0 1k
 rcoef1 coefsrc1 coef1 1k
@@ -36,7 +27,7 @@ cwn wn 0 200f
 cvalid valid 0 200f
 
 .save v(x0p) v(x0n) v(x1rp) v(x1rn) v(x1ip) v(x1in) v(x2p) v(x2n) v(wp) v(wn) v(valid) v(xdut.eq) i(vsupply)
-.tran 1n {stop_ns*1n}
+.tran 1n {stop_ns*1n} 0 0.1n
 
 .control
 run

@@ -1,5 +1,5 @@
 module sequencer #(
-    parameter int unsigned WAKE_FRAMES = 4
+    parameter int unsigned WAKE_FRAMES = 7
 ) (
     input  logic       clk,
     input  logic       pd,
@@ -19,6 +19,7 @@ module sequencer #(
   logic [1:0] release_sync;
   logic       run;
   logic [7:0] ring;
+  logic [7:0] ring_late;
   logic       active;
   logic [2:0] frames;
   logic       frame_start;
@@ -66,14 +67,19 @@ module sequencer #(
       end
     end
 
-  // read the bank that is not loading, switched at the falling edge of slot 0
+  // Read the bank that is not loading, switched at the falling edge of slot 0. Every load
+  // window opens from a flip-flop on the same falling edge, so the window of slot 0 cannot
+  // open ahead of the read phase that it follows; the break before make is then the phase
+  // drivers' own.
   always_ff @(negedge clock or negedge run)
     if (!run) begin
       rd_a        <= 1'b0;
       rd_b        <= 1'b0;
       frame_start <= 1'b0;
+      ring_late   <= 8'b0;
     end else begin
       frame_start <= ring[3] | ring[7];
+      ring_late   <= ring & {8{active}};
       if (ring[0] | ring[4]) begin
         rd_a <= ring[4];
         rd_b <= ring[0];
@@ -86,6 +92,6 @@ module sequencer #(
   // the falling edges, because the slot 0 bit is still high just after the edge that ends slot 0.
   assign eq           = frame_start & clock;
   assign load_window  = active & ~clock;
-  assign {ld_b, ld_a} = ring & {8{load_window}};
+  assign {ld_b, ld_a} = ring & ring_late & {8{load_window}};
 
 endmodule

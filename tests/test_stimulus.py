@@ -1,20 +1,29 @@
-from pathlib import Path
-
 import numpy as np
+import pytest
 
 from ansdft4 import stimulus
 
 
-def test_committed_stimulus_is_current():
-    assert Path("benches/stage_stimulus.spice").read_text() == stimulus.spice_text()
+@pytest.mark.parametrize("part", [*stimulus.PARTS, stimulus.RAMP_PART])
+def test_committed_stimulus_is_current(part):
+    assert stimulus.stimulus_path(part).read_text() == stimulus.spice_text(part)
 
 
 def test_sections_and_codes():
-    slots, sections = stimulus.build()
+    names = {part: [section.name for section in stimulus.build(part)[1]] for part in stimulus.PARTS}
+    assert names == {"wake": ["wake"], "function": ["lead", "alternating", "random"],
+                     "tone": ["lead", "tone0", "tone180", "tone90", "tone270"]}
+    slots, sections = stimulus.build("function")
     assert np.max(np.abs(slots)) <= 1.0
-    names = [section.name for section in sections]
-    assert names == ["wake", "alternating", "random", "tone0", "tone180", "tone90", "tone270"]
     random = sections[2]
     begin = stimulus.slot_start_ns(random.first) + 20
     codes = [stimulus.code_at(begin + 40 * frame + 5, sections) for frame in range(-1, 9)]
     assert codes == [4, 0, 1, 2, 3, 4, 5, 6, 7, 4]
+    assert stimulus.code_at(500.0, stimulus.build("tone")[1]) == stimulus.WAKE_CODE
+
+
+def test_parts_start_from_release():
+    for part in stimulus.PARTS:
+        assert "pwl(0 {vdd} 99.9n {vdd} 100.1n 0)" in stimulus.spice_text(part)
+    ramp = stimulus.spice_text(stimulus.RAMP_PART)
+    assert "vpd pdsrc 0 0" in ramp and "vsupply vdd 0 pwl(0 0 1000n {vdd})" in ramp
