@@ -83,21 +83,16 @@ def test_later_valid_gives_more_spare(records):
         FIRST_FRAME_NS + 35 + 40 * (VALID_FRAME + 2) - stimulus.RELEASE_NS - measured(records)["wake_ns"])
 
 
-def test_valid_before_settling_fails(records):
-    synthetic_record(records, "wake", valid_frame=1)
-    with pytest.raises(stage.MeasureError, match="before the outputs settled"):
-        measured(records)
-
-
-def test_valid_before_settling_fails_in_any_part(records):
-    synthetic_record(records, "tone", valid_frame=1)
-    with pytest.raises(stage.MeasureError, match="tone part, before the outputs settled"):
-        measured(records)
-
-
-def test_unsettled_end_fails(records):
-    synthetic_record(records, "wake", settle_ns=400.0)
-    with pytest.raises(stage.MeasureError, match="not settled"):
+@pytest.mark.parametrize("part, damage, words", [
+    ("wake", {"valid_frame": 1}, "before the outputs settled"),
+    ("tone", {"valid_frame": 1}, "tone part, before the outputs settled"),
+    ("wake", {"settle_ns": 400.0}, "not settled"),
+    ("tone", {"stop_ns": 1200.0}, "before"),
+    ("wake", {"glitch_ns": 1020.0}, "once a frame"),
+])
+def test_damaged_record_fails(records, part, damage, words):
+    synthetic_record(records, part, **damage)
+    with pytest.raises(stage.MeasureError, match=words):
         measured(records)
 
 
@@ -116,12 +111,6 @@ def test_missing_part_fails(records):
 def test_record_cut_short_fails(records):
     synthetic_record(records, "tone", stop_ns=1200.0)
     with pytest.raises(stage.MeasureError, match="before"):
-        measured(records)
-
-
-def test_extra_frame_pulse_fails(records):
-    synthetic_record(records, "wake", glitch_ns=1020.0)
-    with pytest.raises(stage.MeasureError, match="once a frame"):
         measured(records)
 
 
