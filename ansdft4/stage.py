@@ -180,12 +180,12 @@ def tone_power_mw(part, vdd):
 
 def measure(names, folder, vdd):
     """Figures of the stage from the records of the parts named."""
-    parts = {name: Part(name, folder, vdd) for name in names}
     figures = {}
-
-    if stimulus.RAMP_PART in parts:
-        _, wake_time, first_valid = parts[stimulus.RAMP_PART].settled(0.0)
+    if stimulus.RAMP_PART in names:
+        _, wake_time, first_valid = Part(stimulus.RAMP_PART, folder, vdd).settled(0.0)
         figures |= {"ramp_wake_ns": wake_time, "ramp_valid_ns": first_valid, "ramp_margin_ns": first_valid - wake_time}
+    parts = {name: Part(name, folder, vdd) for name in names if name != stimulus.RAMP_PART}
+    if not parts:
         return figures
 
     settled = {name: part.settled(stimulus.RELEASE_NS) for name, part in parts.items()}
@@ -219,10 +219,19 @@ def report(figures):
         print(f"{name} = {value}" if isinstance(value, str) else f"{name} = {value:.4f}")
 
 
-def main(argv):
-    names = argv or list(stimulus.PARTS)
-    for name in names:
+def parts_at(words, corner):
+    """The parts to run at this corner: PART runs at every corner, PART:CORNER at that one alone."""
+    names = []
+    for word in words:
+        name, _, only = word.partition(":")
         stimulus.build(name)
+        if not only or only == corner:
+            names.append(name)
+    return names
+
+
+def main(argv):
+    names = parts_at(argv or list(stimulus.PARTS), os.environ.get("SIGNOFF_CORNER", ""))
     folder = run_folder()
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
     if not vdd > 0:

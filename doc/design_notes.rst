@@ -21,6 +21,16 @@ Break-before-make delay too long
    dummies doubled the rd load. Delay inverters at L = 0.75 um and equal output stages give 0.47 to
    0.83 ns over the corners.
 
+Phase drivers leaked in power-down
+   The drivers kept their L = 0.15 um output stages powered in power-down, and with every switch
+   open the devices that would turn a switch on are the ones that are off. At ff_hot one driver drew
+   2.16 uA and the eleven about 23.6 uA of the stage's 24.4 uA. The turn-on pull-ups now hang on a
+   rail fed by a pfet header and the turn-on pull-downs on one fed by an nfet footer, both off in
+   power-down and twice the width of what they feed, so every off device has a second off device in
+   series. A driver alone draws 48 nA at ff_hot, and the sleep testbench gives 1.24 uA for the stage.
+   Only turn-on edges pass the header or footer, so break-before-make grows a little, to 0.49 to
+   0.87 ns over the corners.
+
 Equaliser too weak
    A 20 um equaliser left 0.55% of the old sample on a read line at ss_cold. At 40 um of each type,
    split into mirrored halves so both lines of a pair see the same junction area, 0.05% is left.
@@ -70,6 +80,21 @@ False ready on a 1 us supply ramp at ff_hot
 Ready followed vdd at 0.3 to 0.5 V
    The ready logic is now skewed to stay low while the supply is low.
 
+Ready rose early after a short power-down pulse
+   Power-down cleared the core and held z high, but the 1 pF lag node behind the ready comparator
+   drained only through its own diode. After a pulse of 5 or 20 ns that node still held its charge,
+   so ready rose as soon as pd fell. The bias testbench's pulses from settled operation showed ready
+   60 ns (5 ns pulse) and 54 ns (20 ns pulse) ahead of the core current at ff_hot. An nfet now
+   empties the lag node in power-down, and two pfets return the replica and ready mirrors to their
+   zero-current state. Ready now trails the current by 36 ns or more after every pulse at every
+   corner.
+
+Ready came 480 ns after the current at ss_cold
+   The 1 pF lag made ready rise 615 ns after release at ss_cold against 132 ns for the current, which
+   left the stage's wake-up near 925 ns of its 1000 ns. A lag of 0.29 pF gives ready at 160 ns (tt),
+   306 ns (ss_cold) and 119 ns (ff_hot), still behind the current at every corner, on pd release,
+   after short pulses and on supply ramps of 1 us and 1 ms.
+
 Core stayed dead on a 1 us ramp once wire loads were in
    The detector node powered up low, so the kick never fired. A capacitor from that node to vdd fixes
    it, at about 20 ns of start-up time.
@@ -85,8 +110,9 @@ Matrix, weight unit and followers
 Read-line ratio r above 0.35
    A pair of W·L = 60 um2 shows about 210 fF at its gate, because its source follows the gate by only
    about half (gm·R_L near 1.6). A body tied to the source saves 6%, and the cascodes now on every
-   pair leave r where it was. With three gates per line and a 1.17 pF hold, r is 0.53 at tt. Smaller
-   pairs would raise the offset, so the area is kept, and r stays open against its budget.
+   pair leave r where it was. With three gates per line and a 1.17 pF hold, r was 0.53 at tt. Smaller
+   pairs would raise the offset, so the area is kept. A hold of 1.48 pF and R_deg of 3.6 k, which
+   lets the source follow the gate more closely, bring r to 0.40, still above its 0.35 budget.
 
 Weight-unit 2/gm is a fifth of R_deg
    With every unit current in the shared load and the drop held to the adder's 0.3 V, a tenth would
@@ -102,7 +128,28 @@ Slow settling at code 1 at ss_cold
    segment switch is now nfet_01v8_lvt.
 
 Follower noise dominated
-   Noise sampled into 200 fF gave 569 uV at tt. 0.6 pF of MIM per side and a low-gm sink give 433 uV.
+   Noise sampled into 200 fF gave 569 uV at tt. 0.6 pF of MIM per side and a low-gm sink gave 433 uV
+   in the noise testbench of that time, which fed four followers from one 10 uA output (see below).
+
+Followers starved in the noise testbench
+   The noise testbench fed four followers from one 10 uA output of a stand-in bias, so the X(0)
+   follower's sink ran at 12.6 uA instead of near 50 uA. Its slow output pole cut off the adder's
+   noise, and the estimate read low. The testbench now runs the bias cell itself, every block on its
+   own output, and the delay line with its read switches.
+
+Adder lanes compressed at full range
+   With 30 uA tails and R_deg of 2.2 k, 2/gm was near half the lane denominator, and the Re X(1)
+   lane lost 2.6% (tt) to 4.9% (ss_cold) of its gain at +-74 mV on the read lines. R_deg of 3.6 k
+   alone took the loss to 3.0% at ss_cold and made the lanes slow, because the load had to grow to
+   keep the gain, and with the extracted matrix the X1r output was still 2% short 30 ns into a frame
+   at ss_cold. The tails now carry 45 uA, 4.5 times the local diode, with a 2.0 k load. The extracted
+   matrix loses 0.6% to 0.7% over the corners, and the weight testbench settles.
+
+W followed the adder's output common mode
+   W and Re X(1) leave through two like followers, whose gain moves with their input common mode by
+   body effect. With a 0.43 V drop on the adder loads the code-4 gain of W read 1.019 at ff_hot
+   against 1.003 at ss_cold. A 2.0 k load puts the adder's drop at 0.36 V, near the weight unit's,
+   and the spread over the corners fell to 0.6%.
 
 Weight error at ss_cold with W 10/L 1 units
    The units' gm did not follow the constant-gm bias, giving -0.0189 with a stand-in bias. W 20/L 0.5
@@ -119,29 +166,71 @@ Stage testbench too slow
    truncation error sets the internal step. reltol 1e-5 doubled the time points, so the stage runs at
    the configuration's 1e-4. Once the sequencer runs, the stage needs about 18 time points a
    nanosecond on about 1,500 transistors, so the stage testbench also uses KLU (a third less time) and
-   trtol = 20 (a quarter fewer time points). The numerical floor of the isolation figure under these
-   settings has not been checked by a rerun at tighter tolerances yet.
+   trtol = 20 (a quarter fewer time points). The stage now runs as three decks side by side (wake,
+   function and tone), each from its own release, so its wall time is that of one 1.6 us deck. With
+   the extracted matrix a deck took 80 minutes on a machine loaded with about 17 simulations, about
+   twice the time with the matrix from its schematic. A rerun of the tone part at reltol 1e-5, for the
+   numerical floor of the isolation figure, was started and stopped unfinished for time.
+
+Valid one frame after the outputs settled
+   With ready now 36 to 170 ns behind the bias current, the outputs settle in the frames that follow
+   the first read, and valid, seven frames after the start, rises only 40 ns later at tt and ss_cold
+   against the two frames asked. The three-bit count cannot wait longer, so a wider count is needed.
+
+Tracking residue of 7% at ss_cold
+   The 1.48 pF hold that brings r to 0.42 slows tracking through the 500 ohm source, and the residue
+   at the sampling instant is 7.1% at ss_cold, against the plan's 3%. It is a gain common to every
+   cell while the load windows are equal, and the stage's frame error and isolation stay met, but a
+   difference between cells' windows now weighs more than twice as much.
 
 ngspice reads eq as an operator
    A vector named eq in the control block turned ``wrdata ... valid eq supply`` into a comparison, so
    two columns were lost. The frame-start vector is named frame.
 
 Power-down current at ff_hot
-   The sleep testbench gives 24.9 uA at ff_hot against the specification's 5 uA. A run with a
-   separate supply for each block put 23.6 uA in the delay line: the eleven phase drivers keep their
-   L = 0.15 um output stages powered in power-down, and their off devices leak about 2 uA each at
-   85 C on the fast corner. Not mended yet.
+   The sleep testbench gave 24.9 uA at ff_hot against the specification's 5 uA. A run with a
+   separate supply for each block put 23.6 uA in the delay line, in the eleven phase drivers. Mended
+   in the drivers (see the delay line).
 
 Offset of the X(0) lane
-   Over 20 samples at tt the X(0) lane has a sigma of 4.68 mV at the input, against 4 mV, and one
-   sample reaches 15.1 mV. The other lanes give 2.86 to 3.25 mV. r of 0.53 against the budgeted 0.35
-   multiplies every read-line offset by 1.53. Not mended yet.
+   Over 20 samples at tt the X(0) lane had a sigma of 4.68 mV at the input, against 4 mV, and one
+   sample (seed 8) reached 15.0 mV. Rerun alone with its node voltages, lane gains and r printed,
+   that sample showed a normal operating point, lane gains within 0.5% and r near 0.55. Its four
+   X(0) pairs had drawn their threshold mismatch in one direction, -7.3 mV together, a 3.6 sigma draw,
+   with tails of the same sense. A rerun with those eight draws set to zero gave 3.6 mV. Each adder's
+   pairs reach only their own lane, so no other lane showed it. The only mend is a smaller (1 + r), so
+   the hold grew to 1.48 pF and r fell from 0.53 to 0.40.
 
 Weight error at the corners with the real bias cell
-   The bias cell's current moves from 6.1 uA at ss_cold to 15.9 uA at ff_hot, as a constant-gm
-   reference does, while the weight units sit in weak inversion where 2/gm follows temperature
-   rather than R. The code-4 gain is 0.957 at ss_cold and 1.03 at ff_hot, so weight_error is -0.039
-   and +0.030 there. Not mended yet.
+   The bias cell's current moves over the corners as a constant-gm reference does, while the weight
+   units sat in moderate inversion at another current density and source voltage than the bias core,
+   so the code-4 gain was 0.957 at ss_cold and 1.03 at ff_hot. The units now take their tails from a
+   beta multiplier inside the weight unit, built from devices of the units' W/L and strips of their
+   R_deg, so the loop holds gm·R_deg of the units and W/Re X(1) is a ratio of strips.
+
+Weight loop off from the units over inversion level
+   A loop at the units' own current density left gm·R_deg 4% low at ss_cold, and a drain voltage 0.4 V
+   above that of its mirror moved it by -5.6% and +3.4% over the corners. The loop devices run at four
+   times the unit density, where the gm error over inversion level cancels the units' own, and a
+   cascode holds the drains equal. The loop starts from a kick that ends once vbn rises, and vbn and
+   the loop nodes are clamped in power-down.
+
+Drawn matrix
+------------
+
+Read lines loaded unequally by the gate trunks
+   In the first drawing every read line ran in one bus above the columns and each lane's gate trunks
+   ran up to it. r0 carried 117 fF and r3 181 fF, and the two sides of a pair coupled by 33 to 59 fF.
+   Each lane slot now has its own band, slot k takes rk in every column, and every line runs between
+   vss shields. The lines carry 105 to 107 fF a side, matched within 2 fF.
+
+Via enclosure on two adjacent edges
+   Magic's minimum via sizes passed Magic's own rules but failed KLayout's m2.5 and via2.5. Every via
+   now has square pads on both metals, and the gate vias moved 0.03 um out to clear the contacts.
+
+Bias diode too far from a tap
+   Magic flagged the diode at the foot of each column as more than 15 um from a tap (LU.2). A tap ring
+   around it mends it.
 
 Sequencer
 ---------
@@ -182,14 +271,22 @@ Frames from banks A and B differed by 0.33%
    load pulse is the same and2 gate on one ring bit and one shared window net.
 
 Constant frames scatter at ss_cold
-   The frames of the wake-up pattern, which repeat exactly, scatter by about 0.045% (sigma) at
-   ss_cold and 0.035% at tt, so at ss_cold the last four miss the 0.05% to which they must agree and
-   the stage testbench gives no figure there. Solved for the four read lines, the scatter sits in
-   whole lines and takes a few discrete values, proportional to each line's sample. A load switch
-   opens while its hold still tracks at about 0.4 mV/ns, so a shift of the opening instant by 0.1 ns
-   in the transient's time grid is enough. Runs of 1.3 us at ss_cold put the scatter in the
-   simulator: 0.040% at the testbench's settings, 0.025% with trtol = 7 (1.5 times the time points)
-   and 0.006% with reltol = 1e-5 (2.5 times the time points). Moving the circuit's ground to
-   mid-supply, so that the signal nodes sit near 0 V, changed nothing. A stage run at reltol 1e-5
-   would take about 100 minutes a corner, so the testbench's accuracy is not mended yet.
+   The frames of the wake-up pattern, which repeat exactly, scattered by about 0.045% (sigma) at
+   ss_cold and 0.035% at tt, so at ss_cold the last four missed the 0.05% to which they must agree.
+   A hold tracks for 5 ns with a time constant near 1 ns and opens while it still moves, so the
+   truncation error of each tracking window lands in the sample, and the time grid differed from frame
+   to frame. Breakpoints every 0.15 ns after each clock edge, which fix the grid at the switch opening
+   alone, left 0.03% at 1.75 times the time points, so the instant of opening was not the cause. A
+   bound of 0.1 ns on the time step over the whole run makes the frames of one bank repeat within
+   0.0001% at tt and 0.003% at ss_cold, at 1.27 times the time points, and the stage testbench
+   runs with that bound.
+
+Frames from banks A and B differed by 0.3% at ss_cold
+   With the numerical scatter gone, banks A and B differed by 0.03% at tt and 0.3% at ss_cold, all of
+   it on read line r0. The load window of slot 0 opens on the falling edge on which the read phases
+   change banks, but it opened from a gate on the clock while the read phases come from flip-flops,
+   so at ss_cold the cell of slot 0 began to track before the bank it belongs to had left the read
+   line. Every load window now also opens from a flip-flop on that falling edge, so each opens a
+   clock-to-output delay after the edge, at the same time as the read phases, and the phase drivers'
+   own break before make separates them.
 

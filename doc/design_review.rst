@@ -3,7 +3,8 @@ Design review
 
 The plan of the stage was reviewed before design work by readers who had no part in it, working
 concrete cases through it and recomputing its budgets. A second reading added DR11. DR12 is a change
-to the plan's weight unit that the first stage runs called for, entered here as the plan's faults are. The table keeps
+to the plan's weight unit that the first stage runs called for, entered here as the plan's faults
+are. DR13 to DR20 come from a review of the first landed stage, read and run whole. The table keeps
 each failing case, its severity, the fix taken into the design, and the test or run that covers it.
 The last column says whether that test has run, and where.
 
@@ -45,7 +46,9 @@ The last column says whether that test has run, and where.
      - Every lane is budgeted at the input pin with 1 + r, W included. Pairs near 60 um2, load drop
        near 0.25 to 0.3 V, holds of 1 to 1.5 pF, r printed.
      - Testbench ``offset``: 20-sample rows, r of each read line printed.
-     - Run at tt with 20 samples (schematic): X(0) 4.80 mV misses, the other lanes 3.15 to 3.74 mV. r is 0.53 to 0.56, above its 0.35 budget. The 100-sample make target is not built yet.
+     - Run at tt with 20 samples (extracted matrix): X(0) 3.28 mV, met. X1r 4.11, X1i 4.04, X2 4.09
+       and W 4.26 mV, unmet (pending). r is 0.42, above its 0.35 budget. The 100-sample make target is
+       not built yet.
    * - DR4
      - Plain weight-unit pairs compress by about 4% at the full Re X(1) swing.
      - serious
@@ -59,7 +62,8 @@ The last column says whether that test has run, and where.
      - Units degenerated so that the gain is a res_high_po ratio, the bias cell inside the weight
        testbench, budget 1.003 +- 0.006.
      - Rows weight_error and weight_error_mismatch.
-     - Run (schematic): met at tt, every one of 10 samples within +-0.011. Misses at ss_cold (-0.039) and ff_hot (+0.031), pending. The 100-sample run is not built yet.
+     - Run: met at every corner and in every mismatch sample (see DR13). The 100-sample run is not
+       built yet.
    * - DR6
      - About 14 pF of tail gates on one vbn delay the bias, and a start-up figure judged against its
        own end value passes a dead bias.
@@ -67,18 +71,19 @@ The last column says whether that test has run, and where.
      - Each block makes its own vbn from a mirrored current. The bias testbench carries the real
        load and fails unless the current passes half its design value within 1 us. The stage holds
        its constant pattern 1.5 us and fails unless its last four frames agree within 0.05%.
-     - Testbench ``bias`` at every corner. The planted start-up fault is not built yet.
+     - Testbench ``bias`` at every corner, and the planted fault bias_startup_cut, which cuts the
+       start-up kick and must fail bias_startup.
      - Run (schematic): start-up 112 to 174 ns over the corners, met. The stage's last four constant
-       frames agree at tt and ff_hot, and miss by 0.068% at ss_cold (pending). The planted fault is
-       not built yet.
+       frames agree at every corner in the latest run. The planted fault is built and caught by
+       ``signoff run``.
    * - DR7
      - Power-up with pd low leaves the sequencer without reset, so valid can be high with no bias.
      - serious
      - A ready detector in the bias cell. The sequencer is held in reset by pd or by ready low and
        counts its wake-up frames from ready.
-     - Testbench ``bias_ramp`` with 1 us and 1 ms supply ramps and pd low. The stage run with a ramp
-       and the Icarus reset test are not built yet.
-     - Run (schematic): ready 185 to 468 ns after the current is within 10% on pd release, 218 to 615 ns after it on a 1 us ramp, and 89 to 129 us on a 1 ms ramp, all met. The stage ramp run and the reset test are not built yet.
+     - Testbench ``bias_ramp`` with 1 us and 1 ms supply ramps and pd low. The stage's ramp part at
+       ss_cold (row dr7_stage_ramp). The Icarus reset test is not built yet.
+     - Run (schematic): ready 185 to 468 ns after the current is within 10% on pd release, 218 to 615 ns after it on a 1 us ramp, and 89 to 129 us on a 1 ms ramp, all met. The stage ramp gives 160 ns at ss_cold. The reset test is not built yet.
    * - DR8
      - An isolation figure from one tone phase misses lane gradients at 90 degrees from it.
      - serious
@@ -127,3 +132,72 @@ The last column says whether that test has run, and where.
        constant frames must agree within 0.05%. Testbench ``weight`` steps the code at every state.
      - Run (schematic): weight testbench met at tt. Stage at tt: wake-up 455 ns, frame error
        0.461% with the codes stepping, met.
+   * - DR13
+     - W/Re X(1) followed the weight units' gm: code 4 read 0.965 at ss_cold and 1.030 at ff_hot, so
+       weight_error was -0.039 and +0.031 there.
+     - serious
+     - The units take their tails from a beta multiplier inside the weight unit, built from devices
+       of the units' W/L and strips of their R_deg, so gm·R_deg of the units is held and the gain is
+       a strip ratio. The adder's load drop is set near the weight unit's, so the two followers of
+       W and Re X(1) sit at one common mode.
+     - Rows weight_error and weight_error_mismatch at three corners, with the bias cell and the
+       extracted matrix in the weight testbench.
+     - Run (whole sign-off run, extracted matrix): -0.0063 (tt), -0.0072 (ss_cold), +0.0085 (ff_hot); 30 mismatch samples from -0.0085 to +0.0100, met.
+   * - DR14
+     - The stage's figures sat on its time grid: constant frames scattered by 0.035% (tt) and 0.045%
+       (ss_cold), so ss_cold gave no figure.
+     - serious
+     - A bound of 0.1 ns on the time step over the whole stage run. The stage runs as three parts side
+       by side (wake, function, tone), each from its own release. Every load window opens from a
+       flip-flop, as the read phases do.
+     - Testbench ``stage`` at three corners. A rerun of the tone part at a tenfold tighter tolerance.
+     - Run (extracted matrix): every corner gives its figures; frames of one bank repeat within 0.0001% at tt. The rerun at a tenfold tighter tolerance was started and stopped unfinished for time (pending).
+   * - DR15
+     - X(0)'s offset miss was one sample (seed 8, 15.0 mV).
+     - serious
+     - Seed 8 was the X(0) adder's four pairs drawing their mismatch in one direction (-7.3 mV, 3.6
+       sigma), shown by a rerun with those draws set to zero (3.6 mV). r was cut from 0.53 to 0.40 by a
+       1.48 pF hold and R_deg of 3.6 k. r stays above its 0.35 budget.
+     - Rows offset_x0 to offset_w, 20 samples at tt.
+     - Run at tt: X(0) 3.28 mV, met. X1r, X1i, X2 and W 4.04 to 4.26 mV, unmet (pending): the faster adder that DR13 and DR18 called for costs offset. r is 0.42.
+   * - DR16
+     - The phase drivers leaked 23.6 of the stage's 24.4 uA at ff_hot in power-down.
+     - serious
+     - The turn-on devices of every driver sit on rails cut in power-down by a header and a footer,
+       so every off device has a second off device in series. Every switch stays open.
+     - Row powerdown_current at ff_hot, and its every-corner stretch row.
+     - Run (sleep testbench): 0.92 uA at ff_hot, met, and under 5 uA at every corner.
+   * - DR17
+     - After a 5 or 20 ns pd pulse, ready rose before the core current was back.
+     - serious
+     - The lag node of the ready detector is emptied in power-down, and its mirrors are returned to
+       zero current.
+     - Testbench ``bias``: pulses of 5, 20 and 100 ns from settled operation at every corner (rows
+       dr17_pulse_5ns, dr17_pulse_20ns, dr17_pulse_100ns). Testbench ``stage_ramp`` at ss_cold
+       (row dr7_stage_ramp).
+     - Run: ready 36 ns or more behind the current after every pulse at every corner, met (the previous bias cell gave -60 ns at ff_hot). Stage ramp at ss_cold: 160 ns on a run with the matrix from its schematic.
+   * - DR18
+     - Adder lanes compressed at full range (2.6% at tt, 4.9% at ss_cold), which the fs/4 tone cannot
+       see.
+     - serious
+     - Tails of 45 uA with R_deg of 3.6 k and a 2.0 k load. The peak signal current stays above a
+       quarter of the tail, because a larger R_deg raises the tails' share of the offset and a lower
+       gain would have the cascodes, whose gates sit on vdd, leave saturation at ff_hot.
+     - Testbench ``matrix`` (signoff/matrix.toml) prints each lane's full-range compression on the
+       extracted matrix. The model's multi-tone row is not built yet.
+     - Run (matrix testbench, extracted): compression 0.6% to 0.7% over the corners. The quarter of the tail is not met (about 36% at ss_cold by estimate, pending).
+   * - DR19
+     - W's offset was judged at code 4 alone, and grows as 1/c at lower codes.
+     - moderate
+     - The offset testbench refers W's offset at codes 1 to 3 to each code's own gain.
+     - Stretch rows offset_w_code1, offset_w_code2 and offset_w_code3, 20 samples at tt.
+     - Run at tt: 5.96, 4.59 and 4.32 mV at codes 1 to 3 (stretch rows, not met).
+   * - DR20
+     - The noise testbench had resistors for the read switches and a stand-in for the bias cell.
+     - moderate
+     - The noise testbench runs the bias cell, the delay line with its switches and drivers, the
+       matrix and every follower. Each read line takes its DC level from the input common mode
+       through a 1e9 H inductor, open across the band, because .noise computes its own operating
+       point.
+     - Stretch row noise_x0 at three corners.
+     - Built; the figures of this testbench with the extracted matrix are in the run report.

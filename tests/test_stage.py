@@ -154,3 +154,18 @@ def test_deck_includes_the_drawn_matrix_once(tmp_path):
 def test_unknown_part_fails():
     with pytest.raises(ValueError):
         stimulus.build("nokit")
+
+
+def test_ramp_part_alongside_the_others(records):
+    synthetic_record(records, stimulus.RAMP_PART, first_frame_ns=1100.0, valid_frame=10)
+    found = measured(records, [*stimulus.PARTS, stimulus.RAMP_PART])
+    assert found["ramp_margin_ns"] == pytest.approx(found["ramp_valid_ns"] - found["ramp_wake_ns"])
+    assert found["isolation_db"] == pytest.approx(40.0, abs=0.05)
+
+
+def test_parts_at_a_corner():
+    words = ["wake", "tone", "ramp:ss_cold"]
+    assert stage.parts_at(words, "ss_cold") == ["wake", "tone", "ramp"]
+    assert stage.parts_at(words, "tt") == ["wake", "tone"]
+    with pytest.raises(ValueError):
+        stage.parts_at(["nokit:tt"], "tt")

@@ -29,30 +29,25 @@ leaks into the next frame and every hold reloads from zero.
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), simulated by the testbench named
-in the row through the `signoff run` of `make check`, on the committed configuration. Offsets are the
-sigma of 20 fixed-seed mismatch samples at tt.
-
-The stage testbench runs the whole stage, its sequencer as kit cells, at each corner. At ss_cold its
-post script gives no figure: the last constant frames of the wake-up pattern differ by 0.068%, against
-the 0.05% to which they must agree. Frames of one constant pattern scatter by about 0.045% (sigma) at
-ss_cold and 0.035% at tt, in steps of one read line's gain. The scatter is the transient's own: a
-1.3 us run at ss_cold with reltol 1e-5 cut it to 0.006%, at 2.5 times the time points.
+Every figure below comes from one whole `signoff run signoff/ansdft4.toml` of this tree, with the
+matrix simulated from its layout (capacitance extraction) and every other block from its schematic.
+Offsets are the sigma of 20 fixed-seed mismatch samples at tt. The stage runs as three decks side
+by side, each from its own release, with the time step bounded to 0.1 ns.
 
 | Row | Specification | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| isolation_tt, isolation (stage) | at least 40 dB at tt, 34 dB | 75.5 dB | no figure | 77.4 dB | met at tt; pending at ss_cold |
-| function_tt, function (stage) | at most 1% at tt, 2% | 0.461% | no figure | 1.041% | met at tt; pending at ss_cold |
-| wake (stage) | at most 1000 ns | 455 ns | no figure | 435 ns | pending at ss_cold |
-| power (stage) | at most 9 mW at tt | 3.88 mW | | 6.33 mW | met |
-| powerdown_current (sleep) | at most 5 uA at ff_hot | 0.39 uA | 0.29 uA | 24.4 uA | unmet, pending |
-| offset_x0 (offset) | sigma at most 4 mV | 4.80 mV | | | unmet, pending |
-| offset_x1r, x1i, x2, w (offset) | sigma at most 4 mV | 3.54, 3.15, 3.74, 3.73 mV | | | met |
-| weight_error (weight) | within +-0.015 | -0.0060 | -0.0392 | +0.0313 | met at tt, pending |
-| weight_error_mismatch (weight, 10 samples) | within +-0.015 | -0.0078 to +0.0110 | to -0.0457 | to +0.0351 | met at tt, pending |
-| droop (hold) | at most 1 mV at ff_hot | 0.0003 mV | 0.0003 mV | 0.001 mV | met |
+| isolation_tt, isolation (stage) | at least 40 dB at tt, 34 dB | 64.7 dB | 77.6 dB | 71.5 dB | met, and the 40 dB stretch at every corner |
+| function_tt, function (stage) | at most 1% at tt, 2% | 0.192% | 0.284% | 0.253% | met |
+| wake (stage) | at most 1000 ns | 465 ns | 605 ns | 385 ns | met |
+| power (stage) | at most 9 mW at tt | 4.88 mW | 3.05 mW | 7.74 mW | met |
+| powerdown_current (sleep) | at most 5 uA at ff_hot | 0.011 uA | 0.008 uA | 0.92 uA | met |
+| offset_x0 (offset) | sigma at most 4 mV | 3.28 mV | | | met |
+| offset_x1r, x1i, x2, w (offset) | sigma at most 4 mV | 4.11, 4.04, 4.09, 4.26 mV | | | unmet, pending |
+| weight_error (weight) | within +-0.015 | -0.0063 | -0.0072 | +0.0085 | met |
+| weight_error_mismatch (weight, 10 samples) | within +-0.015 | -0.0073 to +0.0063 | -0.0085 to -0.0060 | +0.0069 to +0.0100 | met |
+| droop (hold) | at most 1 mV at ff_hot | 0.0000 mV | 0.0002 mV | 0.0005 mV | met |
 | bias_startup (bias) | at most 300 ns | 155 ns | 174 ns | 112 ns | met |
-| noise_x0 (noise), stretch | at most 600 uV | 433 uV | 360 uV | 509 uV | met; an estimate from .noise plus kT/C |
+| noise_x0 (noise), stretch | at most 600 uV | | | | see the design review, DR20 |
 | model_agreement, isolation_model | | | | | not built yet |
 | sequencer_bench, _reset, _setup, _hold, _route | | | | | not built yet |
 
@@ -60,15 +55,23 @@ The project's own rows hold cases from the design review:
 
 | Row | Bound | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| dr1_tracking_symmetry (track) | within +-0.2% at ss_cold | | 0.056% | | met |
-| dr2_reload_memory (stage) | within +-0.1% | -0.027% | no figure | +0.001% | pending at ss_cold |
-| dr4_weight_compression (weight) | within +-0.3% | -0.15% | -0.29% | -0.10% | met |
-| dr7_ready_late (bias) | at least 0 ns | 284 ns | 468 ns | 185 ns | met |
-| dr7_ramp_1us, dr7_ramp_1ms (bias_ramp) | at least 0 ns | 286 ns, 105 us | 615 ns, 89 us | 218 ns, 129 us | met |
-| break_before_make, _late (phase) | 0.3 to 1 ns | 0.56 to 0.68 ns | 0.71 to 0.83 ns | 0.47 to 0.58 ns | met |
+| dr1_tracking_symmetry (track) | within +-0.2% at ss_cold | | 0.054% | | met |
+| dr2_reload_memory (stage) | within +-0.1% | -0.011% | -0.035% | -0.006% | met |
+| dr4_weight_compression (weight) | within +-0.3% | -0.089% | -0.158% | -0.071% | met |
+| dr7_ready_late (bias) | at least 0 ns | 127 ns | 275 ns | 86 ns | met |
+| dr7_ramp_1us, dr7_ramp_1ms (bias_ramp) | at least 0 ns | 195 ns, 105 us | 365 ns, 89 us | 190 ns, 129 us | met |
+| dr7_stage_ramp (stage) | at least 0 ns at ss_cold | | 160 ns | | met on a run with the matrix from its schematic |
+| dr17_pulse_5ns, _20ns, _100ns (bias) | at least 0 ns | 43, 37, 37 ns | 170, 164, 163 ns | 44, 37, 37 ns | met |
+| weight_startup (bias) | at most 500 ns | 212 ns | 308 ns | 250 ns | met (bias testbench run alone) |
+| valid_spare_frames (stage) | at least 80 ns | 40 ns | 40 ns | 80 ns | unmet, pending |
+| break_before_make, _late (phase) | 0.3 to 1 ns | 0.58 to 0.71 ns | 0.73 to 0.87 ns | 0.49 to 0.62 ns | met |
 
-Power is specified at tt only, and the ss_cold cell is empty for the reason above. Every figure of a
-`make check` run is also in `build/signoff/ansdft4/report.json`.
+The drawn matrix is judged alone in signoff/matrix.toml: zero DRC errors in KLayout and Magic, an
+LVS match, and its lane leakage on the extracted netlist (at least 55 dB, a share of the 40 dB that
+leaves most of it to mismatch and tracking) above 130 dB at every corner. The outputs are 0.79 (tt),
+0.66 (ss_cold) and 0.84 (ff_hot) of the half transform (stage testbench, one fitted gain). Power is specified at tt only. Every figure of a
+`make check` run is also in `build/signoff/ansdft4/report.json`, and doc/crossed_corners.rst holds
+the block testbenches at four crossed corners.
 
 ## Ports
 
@@ -86,21 +89,21 @@ Power is specified at tt only, and the ss_cold cell is empty for the reason abov
 | valid | out | high while the frame being read is good; low from power-down until the outputs have settled |
 | vdd, vss | supply | 1.7 to 1.9 V |
 
-The gain from one input sample to an output is 0.47 at tt, 0.38 at ss_cold and 0.53 at ff_hot
-against the 0.5 of the half transform (offset testbench, schematic, no mismatch). Outputs are taken
-at the falling clock edge in slot 3 of each frame, one frame and 3.5 slots after
+Outputs are taken at the falling clock edge in slot 3 of each frame, one frame and 3.5 slots after
 the frame's first sample. Each output is specified into 200 fF.
 
 ## Building and testing
 
 ```
-make          # xschem netlists of the leaf cells, the sequencer synthesised to sky130_fd_sc_hd cells
-make check    # the project's own tests, then signoff run signoff/ansdft4.toml
+make          # xschem netlists, the sequencer as sky130_fd_sc_hd cells, the drawn matrix and its LVS netlist
+make check    # the project's own tests, then signoff run on signoff/matrix.toml and signoff/ansdft4.toml
 make demo     # the stage at tt, its five outputs printed frame by frame with valid
+make layout   # also doc/matrix_layout.png
+make crossed  # block testbenches at four crossed corners, into doc/crossed_corners.rst
 ```
 
 `make check` is the test command, and `.ci/run` runs it. It needs the tools of this machine:
-ngspice, xschem, Yosys with read_slang, Python 3 with NumPy and pytest, the sky130A PDK under
+ngspice, xschem, Magic, Yosys with read_slang, Python 3 with NumPy and pytest, the sky130A PDK under
 `$PDK_ROOT`, and `signoff`.
 
 `signoff` is the project's sign-off tool. Only a run whose last line reads SIGNOFF PASS is signed
@@ -113,9 +116,11 @@ with its reason, and `signoff run` ends SIGNOFF OPEN.
 |---|---|
 | xschem/ | leaf cells: bias, sample_cell, phase_driver, adder, weight_unit, follower |
 | spice/ | delay_line, matrix and the top cell ansdft4, hand-written SPICE |
+| layout/ | the Magic script that draws the matrix, and the script of its picture |
 | rtl/ | the sequencer in SystemVerilog and its synthesis script |
 | benches/ | ngspice testbenches, one per figure group |
-| ansdft4/ | measurement code that the testbenches' post scripts call, and the stage stimulus |
-| tools/ | netlist conversion for the synthesised sequencer, testbench run times |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| ansdft4/ | measurement code that the testbenches call, the stage's parts and their stimulus |
+| tools/ | netlist conversion for the synthesised sequencer, testbench run times, the crossed corners |
+| signoff/ | the sign-off configurations (ansdft4, matrix), the locked limits and the pending list |
+| tests/ | the project's own tests, and the planted faults in tests/faults/ |
 | doc/ | design review and design notes |
