@@ -221,9 +221,11 @@ Crossed corners
 The block testbenches at four crossed corners (doc/crossed_corners.rst) found three misses, none
 mended yet. At ff, 1.9 V, -40 C ready rises 27 to 31 ns before the bias current is back after a
 short pd pulse, because the 0.29 pF lag that brought ready closer to the current leaves no margin
-there. At ff, 1.7 V, 85 C the code-4 error of W is +0.0153, as the adder's load drop and the weight
-unit's part at a low supply. At ss, 1.7 V, 85 C the tracking residues of opposite steps differ by
-0.22%, because the 1.48 pF hold tracks more slowly through the 500 ohm source.
+there. At ff, 1.7 V, 85 C the code-4 error of W is +0.0153, just over its bound, which the low
+supply adds to the fast corner's. At ss, 1.7 V, 85 C the tracking residues of opposite steps differ
+by 0.22%, because the 1.48 pF hold tracks more slowly through the 500 ohm source. The noise
+testbench gave no figure at the first two crossed corners, which ran while it still read one of the
+matrix's devices by its schematic name.
 
 Drawn matrix
 ------------
