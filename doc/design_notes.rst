@@ -300,5 +300,7 @@ Frames from banks A and B differed by 0.3% at ss_cold
    so at ss_cold the cell of slot 0 began to track before the bank it belongs to had left the read
    line. Every load window now also opens from a flip-flop on that falling edge, so each opens a
    clock-to-output delay after the edge, at the same time as the read phases, and the phase drivers'
-   own break before make separates them.
+   own break before make separates them. With the extracted matrix the constant frames of the wake
+   part then agree within 0.012% at ss_cold, and within 0.031% at tt, where the banks still differ by
+   0.030%.
 

@@ -151,7 +151,10 @@ The last column says whether that test has run, and where.
        by side (wake, function, tone), each from its own release. Every load window opens from a
        flip-flop, as the read phases do.
      - Testbench ``stage`` at three corners. A rerun of the tone part at a tenfold tighter tolerance.
-     - Run (extracted matrix): every corner gives its figures; frames of one bank repeat within 0.0001% at tt. The rerun at a tenfold tighter tolerance was started and stopped unfinished for time (pending).
+     - Run (extracted matrix): every corner gives its figures. The constant frames from 1.1 to 1.6 us
+       agree within 0.031% at tt (banks A and B differ by 0.030%), 0.012% at ss_cold and 0.0003% at
+       ff_hot, so tt misses the 0.02% aimed at. The rerun at a tenfold tighter tolerance was started
+       and stopped unfinished for time (pending).
    * - DR15
      - X(0)'s offset miss was one sample (seed 8, 15.0 mV).
      - serious
