@@ -57,8 +57,8 @@ tools/crossed_table.py.
      - 133.26 (met)
    * - stretch: input-referred noise of Re X(0), an estimate from .noise plus kT/C
      - at most 600 uV
-     -  (not measured (stretch))
-     -  (not measured (stretch))
+     - 577.15 (met (stretch))
+     - 681.72 (missed (stretch))
      - 625.64 (missed (stretch))
      - 575.71 (met (stretch))
    * - opposite full-range steps at both ends of the input range leave equal tracking residues

@@ -224,8 +224,9 @@ short pd pulse, because the 0.29 pF lag that brought ready closer to the current
 there. At ff, 1.7 V, 85 C the code-4 error of W is +0.0153, just over its bound, which the low
 supply adds to the fast corner's. At ss, 1.7 V, 85 C the tracking residues of opposite steps differ
 by 0.22%, because the 1.48 pF hold tracks more slowly through the 500 ohm source. The noise
-testbench gave no figure at the first two crossed corners, which ran while it still read one of the
-matrix's devices by its schematic name.
+testbench was run again at the first two crossed corners, because their first run still read one of
+the matrix's devices by its schematic name. Its stretch row misses at ff, 1.7 V, 85 C (682 uV) and
+at ss, 1.7 V, 85 C (626 uV).
 
 Drawn matrix
 ------------
