@@ -1,7 +1,7 @@
 Crossed corners
 ===============
 
-Each block's shortest testbench was run once at the corners that the specification's ranges allow
+Each block's shortest testbench was run at the corners that the specification's ranges allow
 beyond the three locked ones, by ``make crossed`` (bias track phase hold weight offset sleep noise), without
 mismatch. The blocks are simulated from their schematics and the matrix from its layout. A row is
 judged against its limit as ``signoff sim`` prints it. These corners are not part of the sign-off,
