@@ -203,4 +203,5 @@ The last column says whether that test has run, and where.
        through a 1e9 H inductor, open across the band, because .noise computes its own operating
        point.
      - Stretch row noise_x0 at three corners.
-     - Built; the figures of this testbench with the extracted matrix are in the run report.
+     - Built. At the crossed corners, with the extracted matrix: 576 to 682 uV, missed above 600 uV
+       at the two hot corners. No figure at the locked corners is recorded here yet.

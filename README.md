@@ -47,7 +47,7 @@ by side, each from its own release, with the time step bounded to 0.1 ns.
 | weight_error_mismatch (weight, 10 samples) | within +-0.015 | -0.0073 to +0.0063 | -0.0085 to -0.0060 | +0.0069 to +0.0100 | met |
 | droop (hold) | at most 1 mV at ff_hot | 0.0000 mV | 0.0002 mV | 0.0005 mV | met |
 | bias_startup (bias) | at most 300 ns | 155 ns | 174 ns | 112 ns | met |
-| noise_x0 (noise), stretch | at most 600 uV | | | | see the design review, DR20 |
+| noise_x0 (noise), stretch | at most 600 uV | | | | no figure from this run, whose noise testbench still read a device of the matrix by its schematic name; 576 to 682 uV at the crossed corners |
 | model_agreement, isolation_model | | | | | not built yet |
 | sequencer_bench, _reset, _setup, _hold, _route | | | | | not built yet |
 
