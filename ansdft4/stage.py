@@ -194,14 +194,15 @@ def measure(names, folder, vdd):
         figures |= {"wake_ns": wake_time, "valid_ns": first_valid, "valid_spare_ns": first_valid - wake_time}
 
     # one gain over every valid frame of every part
-    measured = np.concatenate([part.values[part.valid_frames()] for part in parts.values()])
-    ideal = np.concatenate([part.ideal[part.valid_frames()] for part in parts.values()])
+    valid = {name: part.valid_frames() for name, part in parts.items()}
+    measured = np.concatenate([part.values[valid[name]] for name, part in parts.items()])
+    ideal = np.concatenate([part.ideal[valid[name]] for name, part in parts.items()])
     error, gain = frame_error_pct(measured, ideal, FULL_RANGE_X0)
     figures |= {"gain": gain, "frame_error_pct": error}
 
     if "function" in parts:
         function = parts["function"]
-        random = np.intersect1d(function.valid_frames(), function.whole_frames("random"))
+        random = np.intersect1d(valid["function"], function.whole_frames("random"))
         figures["random_codes"] = "".join(str(code) for code in function.codes[random])
         figures["alternating_difference_pct"] = alternating_difference_pct(function, settled["function"][0], gain)
 
