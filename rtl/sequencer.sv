@@ -1,5 +1,5 @@
 module sequencer #(
-    parameter int unsigned WAKE_FRAMES = 7
+    parameter int unsigned WAKE_FRAMES = 9
 ) (
     input  logic       clk,
     input  logic       pd,
@@ -21,7 +21,7 @@ module sequencer #(
   logic [7:0] ring;
   logic [7:0] ring_late;
   logic       active;
-  logic [2:0] frames;
+  logic [3:0] frames;
   logic       frame_start;
   (* keep *) logic load_window;  // one window gate shared by all eight load pulses
 
@@ -54,7 +54,7 @@ module sequencer #(
     if (!run) begin
       ring   <= 8'b1000_0000;
       active <= 1'b0;
-      frames <= 3'd0;
+      frames <= 4'd0;
       sel    <= 4'b0000;
       valid  <= 1'b0;
     end else begin
@@ -62,8 +62,8 @@ module sequencer #(
       active <= 1'b1;
       if (ring[3] | ring[7]) begin
         sel    <= segments(coef);
-        if (frames != 3'(WAKE_FRAMES)) frames <= frames + 3'd1;
-        valid <= frames == 3'(WAKE_FRAMES);
+        if (frames != 4'(WAKE_FRAMES)) frames <= frames + 4'd1;
+        valid <= frames == 4'(WAKE_FRAMES);
       end
     end
 
