@@ -27,6 +27,7 @@ SPICE_ERROR = re.compile(r"(?im)^\s*(error|fatal)\b(?!\s*=)|timestep too small|s
 SAMPLE_DELAY_NS = 35.0
 SETTLED_FRAMES = 4
 SETTLED_AGREEMENT = 0.0005
+TONE_FRAMES_USED = 3
 FULL_RANGE_X0 = 2 * stimulus.FULL_RANGE
 
 
@@ -161,9 +162,9 @@ def alternating_difference_pct(part, settled, gain):
 def tone_isolation_db(part):
     tone = {name: {} for name in OUTPUTS}
     for phase in stimulus.TONE_PHASES:
-        frames = part.whole_frames(f"tone{phase}")[-4:]
-        if frames.size < 4:
-            raise MeasureError(f"fewer than four whole frames at tone phase {phase}")
+        frames = part.whole_frames(f"tone{phase}")[-TONE_FRAMES_USED:]
+        if frames.size < TONE_FRAMES_USED:
+            raise MeasureError(f"fewer than {TONE_FRAMES_USED} whole frames at tone phase {phase}")
         for index, name in enumerate(OUTPUTS):
             tone[name][phase] = part.values[frames, index].mean()
     return isolation_db(tone)
@@ -189,8 +190,8 @@ def measure(names, folder, vdd):
         return figures
 
     settled = {name: part.settled(stimulus.RELEASE_NS) for name, part in parts.items()}
-    if "wake" in parts:
-        _, wake_time, first_valid = settled["wake"]
+    if "function" in parts:
+        _, wake_time, first_valid = settled["function"]
         figures |= {"wake_ns": wake_time, "valid_ns": first_valid, "valid_spare_ns": first_valid - wake_time}
 
     # one gain over every valid frame of every part

@@ -20,20 +20,23 @@ RANDOM_SEED = 20261219
 
 # constant frame with X0, X1r, X1i and X2 all at 0.45 of full range
 WAKE_PATTERN = (0.9, -0.45, 0.0, 0.45)
-WAKE_NS = 1500.0
 LEAD_NS = 780.0
 RAMP_NS = 1000.0
 RAMP_WAKE_NS = 1800.0
 ALTERNATING_BLOCKS = 3
 RANDOM_FRAMES = 9
 TONE_PHASES = (0, 180, 90, 270)
-TONE_FRAMES = 5
+TONE_FRAMES = 4
+TWO_TONE_FRAMES = 8
+TWO_TONE_MHZ = (25.0, 10.0)
 TAIL_SLOTS = 8
 WAKE_CODE = 4
 
-# parts run side by side, each from its own release; the ramp part powers up with pd low
-PARTS = ("wake", "function", "tone")
+# parts run side by side, each from its own release; the function part's lead gives the wake-up,
+# and the ramp part powers up with pd low
+PARTS = ("function", "tone")
 RAMP_PART = "ramp"
+AGREEMENT_PART = "agreement"
 
 
 @dataclass(frozen=True)
@@ -52,13 +55,10 @@ def _constant_slots(duration_ns):
 
 def build(part):
     """Slot values (fractions of full range) of one part, and its sections."""
-    if part == "wake":
-        slots = _constant_slots(RELEASE_NS + WAKE_NS)
-        sections = [Section("wake", 0, len(slots))]
-    elif part == RAMP_PART:
+    if part == RAMP_PART:
         slots = _constant_slots(RAMP_WAKE_NS)
         sections = [Section("wake", 0, len(slots))]
-    elif part in PARTS:
+    elif part in (*PARTS, AGREEMENT_PART):
         slots = _constant_slots(RELEASE_NS + LEAD_NS)
         sections = [Section("lead", 0, len(slots))]
     else:
@@ -77,11 +77,19 @@ def build(part):
         slots += list(np.round(rng.uniform(-1, 1, RANDOM_FRAMES * FRAME_SLOTS), 4))
         sections.append(Section("random", start, len(slots)))
 
-    if part == "tone":
+    if part in ("tone", AGREEMENT_PART):
         for phase in TONE_PHASES:
             start = len(slots)
             slots += [round(math.cos(math.pi * k / 2 + math.radians(phase)), 12) for k in range(TONE_FRAMES * FRAME_SLOTS)]
             sections.append(Section(f"tone{phase}", start, len(slots)))
+
+    if part == AGREEMENT_PART:
+        # two half-scale tones, so the peaks reach full range
+        start = len(slots)
+        time_us = SLOT_NS * 1e-3 * np.arange(TWO_TONE_FRAMES * FRAME_SLOTS)
+        two_tone = sum(0.5 * np.cos(2 * np.pi * mhz * time_us) for mhz in TWO_TONE_MHZ)
+        slots += list(np.round(two_tone, 12))
+        sections.append(Section("two_tone", start, len(slots)))
 
     slots += [0.0] * TAIL_SLOTS
     return np.array(slots, dtype=float), sections
@@ -151,7 +159,7 @@ def stimulus_path(part):
 
 
 def main():
-    for part in (*PARTS, RAMP_PART):
+    for part in (*PARTS, RAMP_PART, AGREEMENT_PART):
         stimulus_path(part).write_text(spice_text(part))
     return 0
 

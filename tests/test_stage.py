@@ -77,18 +77,18 @@ def test_known_records(records):
 
 
 def test_later_valid_gives_more_spare(records):
-    synthetic_record(records, "wake", valid_frame=VALID_FRAME + 2)
-    assert measured(records)["valid_spare_ns"] - measured(records, ["wake"])["valid_spare_ns"] == pytest.approx(0)
+    synthetic_record(records, "function", valid_frame=VALID_FRAME + 2)
+    assert measured(records)["valid_spare_ns"] - measured(records, ["function"])["valid_spare_ns"] == pytest.approx(0)
     assert measured(records)["valid_spare_ns"] == pytest.approx(
         FIRST_FRAME_NS + 35 + 40 * (VALID_FRAME + 2) - stimulus.RELEASE_NS - measured(records)["wake_ns"])
 
 
 @pytest.mark.parametrize("part, damage, words", [
-    ("wake", {"valid_frame": 1}, "before the outputs settled"),
+    ("function", {"valid_frame": 1}, "before the outputs settled"),
     ("tone", {"valid_frame": 1}, "tone part, before the outputs settled"),
-    ("wake", {"settle_ns": 400.0}, "not settled"),
+    ("function", {"settle_ns": 400.0}, "not settled"),
     ("tone", {"stop_ns": 1200.0}, "before"),
-    ("wake", {"glitch_ns": 1020.0}, "once a frame"),
+    ("function", {"glitch_ns": 1020.0}, "once a frame"),
 ])
 def test_damaged_record_fails(records, part, damage, words):
     synthetic_record(records, part, **damage)
@@ -164,8 +164,8 @@ def test_ramp_part_alongside_the_others(records):
 
 
 def test_parts_at_a_corner():
-    words = ["wake", "tone", "ramp:ss_cold"]
-    assert stage.parts_at(words, "ss_cold") == ["wake", "tone", "ramp"]
-    assert stage.parts_at(words, "tt") == ["wake", "tone"]
+    words = ["function", "tone", "ramp:ss_cold"]
+    assert stage.parts_at(words, "ss_cold") == ["function", "tone", "ramp"]
+    assert stage.parts_at(words, "tt") == ["function", "tone"]
     with pytest.raises(ValueError):
         stage.parts_at(["nokit:tt"], "tt")

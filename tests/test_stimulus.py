@@ -4,15 +4,16 @@ import pytest
 from ansdft4 import stimulus
 
 
-@pytest.mark.parametrize("part", [*stimulus.PARTS, stimulus.RAMP_PART])
+@pytest.mark.parametrize("part", [*stimulus.PARTS, stimulus.RAMP_PART, stimulus.AGREEMENT_PART])
 def test_committed_stimulus_is_current(part):
     assert stimulus.stimulus_path(part).read_text() == stimulus.spice_text(part)
 
 
 def test_sections_and_codes():
-    names = {part: [section.name for section in stimulus.build(part)[1]] for part in stimulus.PARTS}
-    assert names == {"wake": ["wake"], "function": ["lead", "alternating", "random"],
-                     "tone": ["lead", "tone0", "tone180", "tone90", "tone270"]}
+    names = {part: [section.name for section in stimulus.build(part)[1]] for part in (*stimulus.PARTS, stimulus.AGREEMENT_PART)}
+    assert names == {"function": ["lead", "alternating", "random"],
+                     "tone": ["lead", "tone0", "tone180", "tone90", "tone270"],
+                     "agreement": ["lead", "tone0", "tone180", "tone90", "tone270", "two_tone"]}
     slots, sections = stimulus.build("function")
     assert np.max(np.abs(slots)) <= 1.0
     random = sections[2]
@@ -27,3 +28,10 @@ def test_parts_start_from_release():
         assert "pwl(0 {vdd} 99.9n {vdd} 100.1n 0)" in stimulus.spice_text(part)
     ramp = stimulus.spice_text(stimulus.RAMP_PART)
     assert "vpd pdsrc 0 0" in ramp and "vsupply vdd 0 pwl(0 0 1000n {vdd})" in ramp
+
+
+def test_two_tones_reach_full_range():
+    slots, sections = stimulus.build(stimulus.AGREEMENT_PART)
+    two_tone = slots[sections[-1].first:sections[-1].last]
+    assert np.max(np.abs(two_tone)) == pytest.approx(1.0)
+    assert np.max(np.abs(slots)) <= 1.0
