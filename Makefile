@@ -10,7 +10,7 @@ NETLISTS := $(LEAF_CELLS:%=build/xschem/%.spice)
 SEQUENCER_PORTS := clk pd ready coef0 coef1 coef2 ld_a0 ld_a1 ld_a2 ld_a3 ld_b0 ld_b1 ld_b2 ld_b3 \
 	rd_a rd_b eq sel0 sel1 sel2 sel3 valid vdd vss
 
-.PHONY: all netlists stimulus test check demo crossed clean layout
+.PHONY: all netlists stimulus test check demo crossed clean layout sequencer-bench reset-test flow
 
 all: netlists build/sequencer.spice build/layout/matrix.gds build/layout/matrix_lvs.spice
 
@@ -73,6 +73,16 @@ crossed: all
 		signoff sim tools/crossed.toml $(CROSSED_BENCHES) --corner $$corner --samples 0 -j 2 --out build/crossed/$$corner || echo "signoff sim exited non-zero at $$corner"; \
 	done
 	$(PYTHON) tools/crossed_table.py build/crossed "$(CROSSED_BENCHES)"
+
+# the sequencer against its cycle model and its reset test in Icarus, and its OpenROAD flow
+sequencer-bench:
+	$(PYTHON) -m tb.sequencer
+
+reset-test:
+	$(PYTHON) -m tb.reset
+
+flow:
+	bash flow/run.sh
 
 clean:
 	rm -rf build
