@@ -20,7 +20,7 @@ RANDOM_SEED = 20261219
 
 # constant frame with X0, X1r, X1i and X2 all at 0.45 of full range
 WAKE_PATTERN = (0.9, -0.45, 0.0, 0.45)
-LEAD_NS = 780.0
+LEAD_NS = 900.0
 RAMP_NS = 1000.0
 RAMP_WAKE_NS = 1800.0
 ALTERNATING_BLOCKS = 3

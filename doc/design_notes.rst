@@ -174,8 +174,17 @@ Stage testbench too slow
 
 Valid one frame after the outputs settled
    With ready now 36 to 170 ns behind the bias current, the outputs settle in the frames that follow
-   the first read, and valid, seven frames after the start, rises only 40 ns later at tt and ss_cold
-   against the two frames asked. The three-bit count cannot wait longer, so a wider count is needed.
+   the first read, and valid, seven frames after the start, rose only 40 ns later at tt and ss_cold
+   against the two frames asked. The three-bit count could not wait longer. The count is now four
+   bits wide and valid rises nine frames after the start, 120 ns after the outputs settle at tt.
+
+Stage decks still too long for CI
+   With the extracted matrix each 1.6 us deck takes about 30 minutes of one core, and the wake part's
+   1.5 us of constant frames repeated the lead that the function and tone parts already carry. Wake-up,
+   valid and settling are now taken from the function part's lead, and the tone holds four frames a
+   phase (the last three are used), so each corner runs two decks. At ss_cold the outputs were still
+   0.13% from their final value at the end of a 780 ns lead, which failed the 0.05% settling check and
+   pulled the tone isolation down to 63.5 dB, so the lead is 900 ns.
 
 Tracking residue of 7% at ss_cold
    The 1.48 pF hold that brings r to 0.42 slows tracking through the 500 ohm source, and the residue
@@ -200,6 +209,17 @@ Offset of the X(0) lane
    with tails of the same sense. A rerun with those eight draws set to zero gave 3.6 mV. Each adder's
    pairs reach only their own lane, so no other lane showed it. The only mend is a smaller (1 + r), so
    the hold grew to 1.48 pF and r fell from 0.53 to 0.40.
+
+Offset of the Re X(1), Im X(1), Re X(2) and W lanes
+   Three designs were run on the 20 locked samples at tt. The first landing's 30 um2 pairs with a
+   1.17 pF hold gave 3.15 to 3.74 mV on these lanes and 4.80 mV on X(0). Tails of 30 uA with a 3.0 k
+   load gave 2.9 to 3.5 mV on every lane, but W's compression (dr4) and weight_error_mismatch then
+   missed at ss_cold with the extracted matrix. Tails of 45 uA with a 2.0 k load, which settle
+   Re X(1) within the frame at ss_cold, give 3.28 mV on X(0) and 4.04 to 4.26 mV on the others. Every
+   lane sums four pairs (the two X(1) adders have two pairs with both gates on vcm), so every lane
+   has the same expected sigma, near 3.8 mV, and a sigma taken from 20 samples spreads by about 16%.
+   Taking the 15% off every lane needs larger pairs or tails, or the idle pairs' tails switched off,
+   each a change to the drawn matrix, and is left open.
 
 Weight error at the corners with the real bias cell
    The bias cell's current moves over the corners as a constant-gm reference does, while the weight
@@ -275,6 +295,32 @@ Each frame kept about 1% of the frame before
    carried a share of the one before. A cascode on every pair, nfet_01v8 with its gate on vdd,
    keeps the swing off the lines. The first frame after a sign change now matches the repeated
    frames within 0.03% at tt.
+
+Load phases 2.6 ns behind the clock at the slow corner
+   In the OpenROAD flow at ss, 1.60 V, 100 C with the 5% derate, a load window opens 2.6 ns after the
+   falling clock edge (1.25 ns in the clock gate and tree, 0.8 ns in the flip-flop, 0.35 ns in the
+   and3 and 0.24 ns in the port buffer). The first output budget of a quarter slot, 2.5 ns, missed by
+   0.16 to 0.19 ns, and larger tree clusters, a flat clkbuf_16 tree or unbuffered ports gained at most
+   0.03 ns. The budget is now 3 ns for every phase and flag, met with 0.26 ns to spare. The sampling
+   instant follows the clock by the same path in every cell, so the stage sees the delay as a shift
+   common to every cell, and the transistor stage runs the same cells.
+
+Gated load and eq paths timed against the wrong edge
+   The first constraints asked the ring bits behind the ld and eq gates to settle within the output
+   budget of the rising edge, but the clock level holds those gates closed until the falling edge.
+   The flow reported -1.04 ns and could not repair it. Those paths now settle by the falling edge.
+
+Outputs unknown when pd is high from time zero
+   The asynchronous reset is written on the rising edge of hold, so a testbench that sets pd high
+   at time zero gives no edge, and pd also stops the clock, so every flip-flop stays unknown through
+   that power-down. The kit's flip-flops clear on the level, so the hardware is not affected. The
+   Icarus testbenches drive their inputs from unknown to their first values one step in.
+
+Release with the clock high
+   The clock is gated as clk and not pd, so pd falling while clk is high makes a rising clock edge
+   at the moment the reset releases. The synchroniser absorbs it, but frame 0 can start one slot
+   earlier or later. The Icarus testbenches release pd with the clock low. In the stage the bias
+   has only begun to start when pd falls, so ready, which comes later, sets the release.
 
 Frames from banks A and B differed by 0.33%
    The tracking residue, near 0.7% at tt, is a gain common to every cell only while every load
