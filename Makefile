@@ -10,7 +10,7 @@ NETLISTS := $(LEAF_CELLS:%=build/xschem/%.spice)
 SEQUENCER_PORTS := clk pd ready coef0 coef1 coef2 ld_a0 ld_a1 ld_a2 ld_a3 ld_b0 ld_b1 ld_b2 ld_b3 \
 	rd_a rd_b eq sel0 sel1 sel2 sel3 valid vdd vss
 
-.PHONY: all netlists stimulus test check demo crossed clean layout sequencer-bench reset-test flow
+.PHONY: all netlists stimulus test check demo crossed clean layout sequencer-bench reset-test flow datasheet
 
 all: netlists build/sequencer.spice build/layout/matrix.gds build/layout/matrix_lvs.spice
 
@@ -83,6 +83,11 @@ reset-test:
 
 flow:
 	bash flow/run.sh
+
+# datasheet rows and curves from the last whole sign-off run
+datasheet:
+	$(PYTHON) tools/datasheet.py table
+	$(PYTHON) tools/datasheet.py plots
 
 clean:
 	rm -rf build

@@ -2,6 +2,7 @@
 set -euo pipefail
 
 root=$(pwd)
+FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
 work=$(realpath -m "${SIGNOFF_DIR:-$root/build/flow}")
 mkdir -p "$work"
 results=$work/results/sky130hd/sequencer/base
