@@ -1,0 +1,358 @@
+"""Block runs of the model: short decks of the delay line, the matrix and the weight unit through
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST, and the parameters fitted to their records."""
+
+import os
+import re
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from ansdft4 import stimulus
+from ansdft4.measure import MeasureError, sample
+from ansdft4.record import read_columns
+
+from .parameters import CODES, Parameters
+
+ROOT = Path(__file__).resolve().parent.parent
+HERE = Path(__file__).resolve().parent
+SPICE_ERROR = re.compile(r"(?im)^\s*(error|fatal)\b(?!\s*=)|timestep too small|simulation\(s\) aborted|"
+                         r"unable to open|could not find|undefined parameter|too (few|many) parameters")
+
+SLOT_NS = stimulus.SLOT_NS
+FRAME_NS = stimulus.FRAME_SLOTS * SLOT_NS
+EDGE_NS = stimulus.EDGE_NS
+START_NS = 20.0
+FULL_RANGE = stimulus.FULL_RANGE
+COMMON_MODE = stimulus.COMMON_MODE
+
+# frames alternate between the banks, and each bank loads zero, then the rows of a Hadamard matrix at full
+# range, so that every cell sees both signs and each line's neighbours change sign apart from it
+HADAMARD = np.array([[1, 1, 1, 1], [1, -1, 1, -1], [1, 1, -1, -1], [1, -1, -1, 1]], dtype=float)
+BANK_ROWS = ((None, 0, 1, 2, 3), (None, 1, 3, 0, 2))
+HOLD_PATTERN = np.array([np.zeros(4) if row is None else HADAMARD[row]
+                         for pair in zip(*BANK_ROWS) for row in pair])
+HOLD_SETTLE_NS = 2.0
+READ_LEAD_NS = 0.5
+READ_SETTLE_NS = 30.0
+EQ_NS = SLOT_NS / 2
+
+# read-line levels of the matrix run, differential; the lines take the rows of a Hadamard matrix, so every
+# lane is driven at every state and each lane's gain and cube still separate
+LINE_SMALL = 0.010
+LINE_FULL = 0.074
+CHECKS = {"tone0": (1, 0, -1, 0), "tone90": (0, -1, 0, 1)}
+STATE_NS = FRAME_NS
+DRIFT_LIMIT = 2e-4
+
+SEGMENTS = {0: 0b0000, 1: 0b0001, 2: 0b0011, 3: 0b0111, 4: 0b1111}
+LANE_COLUMNS = ["time", "l0", "l1", "l2", "l3", "a0", "a1r", "a1i", "a2", "a1c", "x0", "x1r", "x1i", "x2"]
+HOLD_COLUMNS = ["time", "ha0", "ha1", "ha2", "ha3", "hb0", "hb1", "hb2", "hb3", "l0", "l1", "l2", "l3"]
+WEIGHT_COLUMNS = ["time", "a1r", "aw", "w"]
+ADDERS = ("a0", "a1r", "a1i", "a2")
+FOLLOWERS = ("x0", "x1r", "x1i", "x2")
+
+
+def pwl(name, plus, minus, steps):
+    """A source holding each (time_ns, value) from its time on, with EDGE_NS edges."""
+    points = [(0.0, steps[0][1])]
+    for time, value in steps[1:]:
+        if value == points[-1][1]:
+            continue
+        points += [(time - EDGE_NS / 2, points[-1][1]), (time + EDGE_NS / 2, value)]
+    body = " ".join(f"{time:.7g}n {value:.7g}" for time, value in points)
+    return f"{name} {plus} {minus} pwl({body})"
+
+
+def level(vdd, high):
+    return vdd if high else 0.0
+
+
+def deck_text(title, body, stimulus_lines, stop_ns):
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise MeasureError("SIGNOFF_HEADER or SIGNOFF_NETLIST is not set")
+    lines = [title, f'.include "{header}"', f'.include "{netlist}"']
+
+    # a drawn matrix comes with the cells, as its extraction
+    drawn = re.search(r"(?im)^\.subckt\s+matrix\s", Path(netlist).read_text())
+    lines.append(f'.include "{ROOT / "spice/delay_line.spice"}"')
+    if not drawn:
+        lines.append(f'.include "{ROOT / "spice/matrix.spice"}"')
+    lines += ["vsupply vdd 0 {vdd}", f".param stop_time={stop_ns:.6g}n", *stimulus_lines]
+    lines += [f'.include "{HERE / body}"', ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# delay line run
+
+def frame_start(frame):
+    return START_NS + FRAME_NS * frame
+
+
+def delay_line_stimulus(vdd):
+    """Input stream and phases: frame n loads bank A (n even) or B (n odd) and reads the other bank."""
+    frames = HOLD_PATTERN.shape[0]
+    lines = []
+    for side, sign in (("p", 1), ("n", -1)):
+        steps = [(0.0, COMMON_MODE)]
+        for frame in range(frames):
+            for slot in range(4):
+                steps.append((frame_start(frame) + SLOT_NS * slot + SLOT_NS / 2,
+                              COMMON_MODE + sign * FULL_RANGE * HOLD_PATTERN[frame, slot] / 2))
+        steps.append((frame_start(frames) + SLOT_NS / 2, COMMON_MODE))
+        lines.append(pwl(f"vin{side}", f"src{side}", "0", steps))
+
+    # loads, half a slot each
+    for bank, name in enumerate("ab"):
+        for slot in range(4):
+            steps = [(0.0, 0.0)]
+            for frame in range(bank, frames, 2):
+                begin = frame_start(frame) + SLOT_NS * slot + SLOT_NS / 2
+                steps += [(begin, vdd), (begin + SLOT_NS / 2, 0.0)]
+            lines.append(pwl(f"vld_{name}{slot}", f"s_ld_{name}{slot}", "0", steps))
+
+    # every hold and line starts zeroed under eq with both banks read; the bank read in a frame
+    # stays read through the next eq
+    for bank, name in enumerate("ab"):
+        steps = [(0.0, vdd)]
+        first_load = bank
+        steps.append((frame_start(first_load) + EQ_NS, 0.0))
+        for frame in range(first_load + 1, frames + 1, 2):
+            steps += [(frame_start(frame) + EQ_NS, vdd), (frame_start(frame + 1) + EQ_NS, 0.0)]
+        lines.append(pwl(f"vrd_{name}", f"s_rd_{name}", "0", sorted(steps)))
+    steps = [(0.0, vdd)]
+    for frame in range(frames + 1):
+        steps += [(frame_start(frame), vdd), (frame_start(frame) + EQ_NS, 0.0)]
+    lines.append(pwl("veq", "s_eq", "0", steps))
+    return lines, frame_start(frames) + READ_SETTLE_NS + EQ_NS + 1.0
+
+
+def hold_capacitance(log_text):
+    found = {}
+    for bank in "ab":
+        for slot in range(4):
+            for side in "pn":
+                name = f"cap_{bank}{slot}{side}"
+                match = re.search(rf"(?m)^{name}\s*=\s*(\S+)", log_text)
+                if not match:
+                    raise MeasureError(f"the delay line run printed no {name}")
+                found[name] = float(match.group(1))
+    capacitance = np.array([[[found[f"cap_{bank}{slot}{side}"] for side in "pn"] for slot in range(4)] for bank in "ab"])
+    if not np.all((capacitance > 0.1e-12) & (capacitance < 10e-12)):
+        raise MeasureError(f"hold capacitance out of range: {capacitance.min():.3g} to {capacitance.max():.3g} F")
+    return capacitance
+
+
+def fit_delay_line(record, log_text):
+    """Per cell: held = g x + o, its droop until the read, and the read line's share of the hold.
+
+    What the line takes from elsewhere during the read (the other holds, the samples that the other bank loads)
+    is left in the residual, which is returned.
+    """
+    time_ns = record["time"] * 1e9
+    frames = HOLD_PATTERN.shape[0]
+    fits = {key: np.zeros((2, 4)) for key in ("gain", "offset", "droop_gain", "droop_offset", "share_offset")}
+    fits["share"] = np.zeros((2, 4, 4))
+    residuals = []
+    for bank, name in enumerate("ab"):
+        loads = list(range(bank, frames, 2))
+        for slot in range(4):
+            sampled = [frame_start(frame) + SLOT_NS * (slot + 1) + HOLD_SETTLE_NS for frame in loads]
+            before = [frame_start(frame + 1) + EQ_NS - READ_LEAD_NS for frame in loads]
+            read = [frame_start(frame + 1) + EQ_NS + READ_SETTLE_NS for frame in loads]
+            held = sample(time_ns, record[f"h{name}{slot}"], sampled)
+            kept = sample(time_ns, record[f"h{name}{slot}"], before)
+            shared = sample(time_ns, record[f"l{slot}"], read)
+            fits["gain"][bank, slot], fits["offset"][bank, slot] = np.polyfit(FULL_RANGE * HOLD_PATTERN[loads, slot], held, 1)
+            fits["droop_gain"][bank, slot], fits["droop_offset"][bank, slot] = np.polyfit(held, kept - held, 1)
+
+            (fits["share"][bank, slot, slot], fits["share_offset"][bank, slot]), residual, *_ = \
+                np.polyfit(kept, shared, 1, full=True)
+            residuals.append(residual[0] / len(loads))
+
+    own = np.diagonal(fits["share"], axis1=1, axis2=2)
+    if not np.all((fits["gain"] > 0.5) & (fits["gain"] < 1.2)):
+        raise MeasureError(f"hold gain out of range: {fits['gain'].min():.4f} to {fits['gain'].max():.4f}")
+    if not np.all((own > 0.3) & (own < 1.0)):
+        raise MeasureError(f"read-line share out of range: {own.min():.4f} to {own.max():.4f}")
+    fits["capacitance"] = hold_capacitance(log_text)
+    fits["share_residual"] = float(np.sqrt(np.mean(residuals)))
+    return fits
+
+
+# matrix run
+
+def matrix_states():
+    """Zero, the Hadamard rows at +small, +full and -full, two tone phases to check, and zero again."""
+    states = [("zero", np.zeros(4))]
+    for label, scale in (("+small", LINE_SMALL), ("+full", LINE_FULL), ("-full", -LINE_FULL)):
+        states += [(f"row{row}{label}", scale * HADAMARD[row]) for row in range(4)]
+    states += [(name, LINE_FULL * np.array(pattern, float)) for name, pattern in CHECKS.items()]
+    states.append(("zero_end", np.zeros(4)))
+    return states
+
+
+def state_start(index):
+    return START_NS + STATE_NS * index
+
+
+def line_stimulus(values):
+    """Line sources that sit at zero for EQ_NS at each state start, as eq leaves them, then at the state's values."""
+    lines = []
+    for line in range(4):
+        for side, sign in (("p", 1), ("n", -1)):
+            steps = [(0.0, COMMON_MODE)]
+            for index, value in enumerate(values):
+                steps += [(state_start(index), COMMON_MODE), (state_start(index) + EQ_NS, COMMON_MODE + sign * value[line] / 2)]
+            lines.append(pwl(f"vr{line}{side}", f"r{line}{side}_src", "0", steps))
+    return lines, state_start(len(values)) + 1.0
+
+
+def settled_states(record, count, names):
+    instants = [state_start(index) + EQ_NS + READ_SETTLE_NS for index in range(count)]
+    time_ns = record["time"] * 1e9
+    return {name: sample(time_ns, record[name], instants) for name in names}
+
+
+def fit_polynomial(inputs, outputs):
+    """Cubic from input to output by least squares, lowest order first."""
+    if np.ptp(inputs) < 1e-3:
+        raise MeasureError("an output's input did not move")
+    return np.polynomial.polynomial.polyfit(inputs, outputs, 3)
+
+
+def lane_terms(lines):
+    """Columns of one adder's fit: each line, each line cubed, and the lines' mean square."""
+    return np.column_stack([lines, lines ** 3, (lines ** 2).mean(axis=1)])
+
+
+def fit_matrix(record):
+    """Each adder: offset, a gain and a cube from every line, and an even term shared by its lanes."""
+    states = matrix_states()
+    names = [name for name, _ in states]
+    settled = settled_states(record, len(states), LANE_COLUMNS[1:])
+    drift = max(abs(settled[name][-1] - settled[name][0]) for name in ADDERS)
+    if drift > DRIFT_LIMIT:
+        raise MeasureError(f"an adder moved by {1e3 * drift:.3f} mV between the first and last zero states")
+
+    lines = np.column_stack([settled[f"l{line}"] for line in range(4)])
+    lines -= lines[0]
+    driven = [index for index, name in enumerate(names) if name.startswith("row")]
+    checks = [names.index(name) for name in CHECKS]
+    if np.min(np.abs(lines[driven])) < 0.5 * LINE_SMALL:
+        raise MeasureError("a read line did not follow its source")
+
+    offset = np.array([settled[name][0] for name in ADDERS])
+    gain, cube, square = np.zeros((4, 4)), np.zeros((4, 4)), np.zeros((4, 4))
+    for lane, name in enumerate(ADDERS):
+        solution, *_ = np.linalg.lstsq(lane_terms(lines[driven]), settled[name][driven] - offset[lane], rcond=None)
+        gain[lane], cube[lane], square[lane] = solution[:4], solution[4:8], solution[8] / 4
+
+    predicted = offset + lines[checks] @ gain.T + lines[checks] ** 3 @ cube.T + lines[checks] ** 2 @ square.T
+    measured = np.column_stack([settled[name][checks] for name in ADDERS])
+    superposition = np.max(np.abs(predicted - measured)) / np.max(np.abs(measured))
+
+    follower = np.array([fit_polynomial(settled[name], settled[out]) for name, out in zip(ADDERS, FOLLOWERS)])
+    common_mode = settled["a1c"][0]
+    return {"lane_gain": gain, "lane_square": square, "lane_cube": cube, "lane_offset": offset,
+            "follower": follower, "superposition": superposition, "common_mode": common_mode}
+
+
+# weight run
+
+def weight_states(small, full):
+    """Code 0 at zero, then codes 1 to 4 each at zero, +-small and +-full of Re X(1), and code 4 at zero again."""
+    states = [(0, 0.0)]
+    for code in range(1, 5):
+        states += [(code, value) for value in (0.0, small, -small, full, -full)]
+    states.append((4, 0.0))
+    return states
+
+
+def weight_stimulus(states, common_mode, vdd):
+    lines = []
+    for side, sign in (("p", 1), ("n", -1)):
+        steps = [(0.0, common_mode)]
+        for index, (_, value) in enumerate(states):
+            steps.append((state_start(index) + EQ_NS, common_mode + sign * value / 2))
+        lines.append(pwl(f"vx1{side}", f"x1{side}_src", "0", steps))
+    for bit in range(4):
+        steps = [(0.0, level(vdd, SEGMENTS[states[0][0]] >> bit & 1))]
+        steps += [(state_start(index), level(vdd, SEGMENTS[code] >> bit & 1)) for index, (code, _) in enumerate(states)]
+        lines.append(pwl(f"vsel{bit}", f"s_sel{bit}", "0", steps))
+    return lines, state_start(len(states)) + 1.0
+
+
+def fit_weight(record, states):
+    """Each code: W at the unit's output as a cubic of Re X(1), and the W follower."""
+    settled = settled_states(record, len(states), WEIGHT_COLUMNS[1:])
+    if abs(settled["aw"][-1] - settled["aw"][len(states) - 6]) > DRIFT_LIMIT:
+        raise MeasureError("the weight unit moved between the first and last zero states at code 4")
+    weight = np.zeros((CODES, 4))
+    weight[0, 0] = settled["aw"][0]
+    for code in range(1, CODES):
+        index = [i for i, (c, _) in enumerate(states) if c == code][:5]
+        weight[code] = fit_polynomial(settled["a1r"][index], settled["aw"][index])
+    follower = fit_polynomial(settled["aw"], settled["w"])
+    return {"weight": weight, "follower": follower}
+
+
+def run_decks(decks, folder):
+    """One ngspice per deck, at most two at a time, each in its own folder; the log text of each."""
+    def one(item):
+        name, text = item
+        place = folder / name
+        place.mkdir(parents=True, exist_ok=True)
+        (place / "run.sp").write_text(text)
+        with (place / "run.log").open("w") as log:
+            code = subprocess.run(["ngspice", "-b", "run.sp"], cwd=place, stdout=log, stderr=subprocess.STDOUT).returncode
+        log_text = (place / "run.log").read_text(errors="replace")
+        if code != 0 or SPICE_ERROR.search(log_text):
+            raise MeasureError(f"ngspice failed in the {name} run; see {place / 'run.log'}")
+        return log_text
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        return dict(zip([name for name, _ in decks], pool.map(one, decks)))
+
+
+def temperature_kelvin():
+    try:
+        return float(os.environ["SIGNOFF_TEMP"]) + 273.15
+    except (KeyError, ValueError):
+        raise MeasureError("SIGNOFF_TEMP is not set") from None
+
+
+def fit(folder):
+    """Run the blocks at this corner in folder and return the model's parameters."""
+    folder = Path(folder)
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not vdd > 0:
+        raise MeasureError("SIGNOFF_VDD is not set")
+
+    # delay line and matrix side by side, then the weight unit at the matrix's Re X(1) levels
+    hold_lines, hold_stop = delay_line_stimulus(vdd)
+    matrix_lines, matrix_stop = line_stimulus([value for _, value in matrix_states()])
+    logs = run_decks([
+        ("delay_line", deck_text("ansdft4 model block run: delay line", "delay_line_run.spice", hold_lines, hold_stop)),
+        ("matrix", deck_text("ansdft4 model block run: matrix lanes", "matrix_run.spice", matrix_lines, matrix_stop)),
+    ], folder)
+    hold = fit_delay_line(read_columns(folder / "delay_line" / "delay_line.txt", HOLD_COLUMNS), logs["delay_line"])
+    lanes = fit_matrix(read_columns(folder / "matrix" / "lanes.txt", LANE_COLUMNS))
+
+    x1_gain = lanes["lane_gain"][1, 0] - lanes["lane_gain"][1, 2]
+    states = weight_states(x1_gain * LINE_SMALL, x1_gain * LINE_FULL)
+    weight_lines, weight_stop = weight_stimulus(states, lanes["common_mode"], vdd)
+    run_decks([("weight", deck_text("ansdft4 model block run: weight unit", "weight_run.spice", weight_lines, weight_stop))],
+              folder)
+    weight = fit_weight(read_columns(folder / "weight" / "weight.txt", WEIGHT_COLUMNS), states)
+
+    return Parameters(
+        hold_gain=hold["gain"], hold_offset=hold["offset"],
+        droop_gain=hold["droop_gain"], droop_offset=hold["droop_offset"],
+        share=hold["share"], share_offset=hold["share_offset"], hold_capacitance=hold["capacitance"],
+        lane_gain=lanes["lane_gain"], lane_square=lanes["lane_square"], lane_cube=lanes["lane_cube"],
+        lane_offset=lanes["lane_offset"], follower=np.vstack([lanes["follower"], weight["follower"]]),
+        weight=weight["weight"], temperature=temperature_kelvin(), superposition=lanes["superposition"],
+        share_residual=hold["share_residual"])

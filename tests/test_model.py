@@ -1,0 +1,202 @@
+import math
+
+import numpy as np
+import pytest
+
+from ansdft4 import stimulus
+from ansdft4.measure import MeasureError, ideal_outputs
+from model import blocks, isolation
+from model.blocks import fit_polynomial, lane_terms
+from model.parameters import IDEAL_LANES, ideal
+from model.stage import BOLTZMANN, frames, hold_sigma, input_noise, line_sigma
+
+RATIO = 0.35
+SHARE = 1 / (1 + RATIO)
+
+
+def random_record(count, seed=3):
+    rng = np.random.default_rng(seed)
+    return rng.uniform(-1, 1, count * 4), rng.integers(0, 8, count)
+
+
+def test_ideal_parameters_give_the_ideal_transform():
+    slots, codes = random_record(50)
+    outputs = frames(ideal(line_ratio=RATIO), slots, codes)
+    expected = np.array([ideal_outputs(stimulus.FULL_RANGE * slots[4 * k:4 * k + 4], code) for k, code in enumerate(codes)])
+    assert outputs == pytest.approx(SHARE * expected, abs=1e-15)
+
+
+def test_codes_above_four_weigh_as_four():
+    slots, _ = random_record(8)
+    high = frames(ideal(), slots, 7)[:, 4]
+    assert high == pytest.approx(frames(ideal(), slots, 4)[:, 4], abs=1e-15)
+    assert high == pytest.approx(frames(ideal(), slots, 4)[:, 1], abs=1e-15)
+
+
+def test_ideal_isolation_with_noise_above_100_db():
+    figures = {bin_index: isolation.tone_isolation_db(ideal(), bin_index, count=20000, noise=True,
+                                                      rng=np.random.default_rng(5)) for bin_index in (0, 1, 2)}
+    assert min(figures.values()) > 100
+    assert isolation.two_tone_isolation_db(ideal(), repeats=40000, noise=True, rng=np.random.default_rng(6)) > 100
+
+
+def test_ideal_isolation_without_noise_lies_at_the_rounding_floor():
+    assert isolation.isolation_figures(ideal(), noise=False)["isolation_db"] > 200
+
+
+@pytest.mark.parametrize("line, error", [(3, 0.01), (1, -0.02), (0, 0.005)])
+def test_coefficient_error_gives_the_expected_leakage(line, error):
+    # X(0)/2 takes half of one lane's error e, against the whole of |X(1)/2|
+    parameters = ideal()
+    parameters.lane_gain[0, line] *= 1 + error
+    expected = 20 * math.log10(2 / abs(error))
+    assert isolation.tone_isolation_db(parameters, 1, count=4, noise=False) == pytest.approx(expected, abs=1e-6)
+
+
+def test_the_worse_of_x0_and_x2_sets_isolation():
+    for worse, better in ((0, 3), (3, 0)):
+        parameters = ideal()
+        parameters.lane_gain[worse, 1] *= 1.02
+        parameters.lane_gain[better, 1] *= 1 - 0.004
+        assert isolation.tone_isolation_db(parameters, 1, count=4, noise=False) == pytest.approx(20 * math.log10(2 / 0.02), abs=1e-6)
+
+
+def test_bin_zero_leaks_a_lane_error_into_x1():
+    parameters = ideal()
+    parameters.lane_gain[1, 0] *= 1.01
+    expected = 20 * math.log10(4 / 0.01)
+    assert isolation.tone_isolation_db(parameters, 0, count=4, noise=False) == pytest.approx(expected, abs=1e-6)
+
+
+def test_compression_shows_on_two_tones_and_not_on_the_bin_tone():
+    parameters = ideal()
+    line_full = SHARE * stimulus.FULL_RANGE
+    parameters.lane_cube = -0.01 * parameters.lane_gain / line_full ** 2
+    assert isolation.tone_isolation_db(parameters, 1, count=4, noise=False) > 200
+    two_tone = isolation.two_tone_isolation_db(parameters, repeats=2, noise=False)
+    assert 40 < two_tone < 70
+    parameters.lane_cube *= 4
+    assert isolation.two_tone_isolation_db(parameters, repeats=2, noise=False) == pytest.approx(two_tone - 20 * math.log10(4), abs=0.5)
+
+
+def test_noise_on_a_fixed_seed_gives_the_kt_over_c_sigma():
+    parameters = ideal(hold_capacitance=1.5e-12, line_ratio=RATIO, temperature=300.0)
+    count = 20000
+    zero = np.zeros(4 * count)
+    noisy = frames(parameters, zero, 4, noise=True, seed=11)
+    assert np.array_equal(noisy, frames(parameters, zero, 4, noise=True, seed=11))
+
+    # each held sample has kT/C on both sides, and each line its own kT/C shared with the hold
+    hold = math.sqrt(2 * BOLTZMANN * 300.0 / 1.5e-12)
+    line = math.sqrt(2 * BOLTZMANN * 300.0 / (RATIO * 1.5e-12)) * RATIO / (1 + RATIO)
+    per_line = math.hypot(SHARE * hold, line)
+    assert hold_sigma(parameters) == pytest.approx(np.full((2, 4), hold))
+    assert line_sigma(parameters) == pytest.approx(np.full((2, 4), line))
+    assert input_noise(parameters) == pytest.approx(per_line / SHARE)
+
+    # X(0) carries half the sum of four independent lines, X(1) half the difference of two
+    assert np.std(noisy[:, 0]) == pytest.approx(per_line, rel=0.02)
+    assert np.std(noisy[:, 1]) == pytest.approx(per_line / math.sqrt(2), rel=0.02)
+    assert np.std(frames(parameters, zero, 4, noise=True, seed=12)[:, 0] - noisy[:, 0]) > 0
+
+
+def test_noise_grows_with_temperature_and_falls_with_capacitance():
+    cold = input_noise(ideal(hold_capacitance=1e-12, temperature=233.15))
+    hot = input_noise(ideal(hold_capacitance=1e-12, temperature=358.15))
+    large = input_noise(ideal(hold_capacitance=4e-12, temperature=358.15))
+    assert hot / cold == pytest.approx(math.sqrt(358.15 / 233.15))
+    assert hot / large == pytest.approx(2.0)
+
+
+def test_banks_alternate_from_the_first():
+    parameters = ideal()
+    parameters.hold_gain[1] *= 1.1
+    slots = np.ones(8)
+    first_a = frames(parameters, slots, 4, first_bank=0)[:, 0]
+    first_b = frames(parameters, slots, 4, first_bank=1)[:, 0]
+    assert first_a[1] / first_a[0] == pytest.approx(1.1)
+    assert first_b[0] / first_b[1] == pytest.approx(1.1)
+
+
+@pytest.mark.parametrize("slots", [np.ones(6), np.ones((2, 4)), np.array([])])
+def test_record_not_whole_frames_fails(slots):
+    with pytest.raises(ValueError):
+        frames(ideal(), slots, 4)
+
+
+def test_code_out_of_range_fails():
+    with pytest.raises(ValueError):
+        frames(ideal(), np.ones(4), 8)
+
+
+def test_lane_fit_recovers_gain_and_cube():
+    rng = np.random.default_rng(2)
+    lines = np.vstack([0.01 * np.eye(4), 0.074 * np.eye(4), -0.074 * np.eye(4), 0.03 * rng.uniform(-1, 1, (4, 4))])
+    gain, cube, square = np.array([0.66, 0.65, -0.67, 0.001]), np.array([-0.8, -0.7, 0.9, 0.0]), 0.04
+    outputs = lines @ gain + lines ** 3 @ cube + square * (lines ** 2).mean(axis=1)
+    solution, *_ = np.linalg.lstsq(lane_terms(lines), outputs, rcond=None)
+    assert solution[:4] == pytest.approx(gain, abs=1e-9)
+    assert solution[4:8] == pytest.approx(cube, abs=1e-6)
+
+
+def test_follower_fit_needs_a_moving_input():
+    with pytest.raises(MeasureError):
+        fit_polynomial(np.full(5, 0.2), np.linspace(0, 1, 5))
+
+
+def test_two_tone_period():
+    assert isolation.two_tone_period() == 5
+    slots = isolation.two_tone_slots(10)
+    assert slots[:20] == pytest.approx(slots[20:40])
+    assert np.max(np.abs(slots)) == pytest.approx(1.0)
+
+
+def matrix_record(gain, cube, stuck_line=None, drift=0.0):
+    """A matrix run's record with every state held flat, from known lanes."""
+    states = blocks.matrix_states()
+    time_ns = np.arange(0.0, blocks.state_start(len(states)), 0.5)
+    index = np.clip(((time_ns - blocks.START_NS) // blocks.STATE_NS).astype(int), 0, len(states) - 1)
+    lines = np.array([value for _, value in states])[index]
+    if stuck_line is not None:
+        lines[:, stuck_line] = 0.0
+    adders = 1e-3 + lines @ gain.T + lines ** 3 @ cube.T
+    adders[:, 0] += drift * time_ns / time_ns[-1]
+    record = {"time": 1e-9 * time_ns, "a1c": np.full_like(time_ns, 1.4)}
+    for line in range(4):
+        record[f"l{line}"] = lines[:, line]
+    for lane, (adder, follower) in enumerate(zip(blocks.ADDERS, blocks.FOLLOWERS)):
+        record[adder] = adders[:, lane]
+        record[follower] = 0.85 * adders[:, lane] - 0.002 * adders[:, lane] ** 3
+    return record
+
+
+def test_matrix_fit_recovers_every_lane():
+    gain = 0.66 * IDEAL_LANES * (1 + 0.01 * np.arange(16).reshape(4, 4) / 16)
+    cube = -0.8 * IDEAL_LANES
+    fitted = blocks.fit_matrix(matrix_record(gain, cube))
+    assert fitted["lane_gain"] == pytest.approx(gain, abs=1e-9)
+    assert fitted["lane_cube"] == pytest.approx(cube, abs=1e-5)
+    assert fitted["lane_offset"] == pytest.approx(np.full(4, 1e-3))
+    assert fitted["follower"][:, 1] == pytest.approx(np.full(4, 0.85))
+    assert fitted["superposition"] < 1e-9
+
+
+def test_matrix_fit_rejects_a_stuck_line_and_a_drifting_bias():
+    with pytest.raises(MeasureError):
+        blocks.fit_matrix(matrix_record(0.66 * IDEAL_LANES, 0 * IDEAL_LANES, stuck_line=2))
+    with pytest.raises(MeasureError):
+        blocks.fit_matrix(matrix_record(0.66 * IDEAL_LANES, 0 * IDEAL_LANES, drift=1e-3))
+
+
+def test_read_line_coupling_leaks_into_x0_and_x2_alike():
+    # r0 and r2 each take c of r3 - r1, so X(0) and X(2) move together at 90 degrees
+    parameters = ideal(line_ratio=RATIO)
+    coupling = 1e-3
+    for bank in range(2):
+        parameters.share[bank, 0, 3] = parameters.share[bank, 2, 3] = coupling * SHARE
+        parameters.share[bank, 0, 1] = parameters.share[bank, 2, 1] = -coupling * SHARE
+    values = frames(parameters, isolation.tone_slots(1, 90, 1), 4)[0]
+    assert values[0] == pytest.approx(values[3], rel=1e-12)
+    assert values[0] == pytest.approx(2 * coupling * SHARE * stimulus.FULL_RANGE, rel=1e-9)
+    assert isolation.tone_isolation_db(parameters, 1, count=4, noise=False) == pytest.approx(20 * math.log10(1 / (2 * coupling)), abs=1e-6)
+
