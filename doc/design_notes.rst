@@ -351,3 +351,23 @@ Frames from banks A and B differed by 0.3% at ss_cold
    part then agree within 0.012% at ss_cold, and within 0.031% at tt, where the banks still differ by
    0.030%.
 
+
+Model
+-----
+
+Block runs took minutes
+   ngspice takes the transient's print step as the largest internal step when it is below a
+   fiftieth of the run, so a print step of 0.1 ns bounded every step, and the matrix run took 3.5
+   minutes for 1.5 us. KLU, a 1 ns print step, a 20 ns lead (the operating point already holds the
+   settled bias) and Hadamard rows on the read lines bring it to 20 s. The delay-line run keeps its
+   0.1 ns bound, because at 0.5 ns the held samples moved by 0.1 to 0.2% and spread by 0.15% across
+   cells.
+
+Breakpoints near the load openings slowed the delay-line run
+   A 0.1 ns grid of PWL corners around each load window gave 6676 time points against 4797 for a
+   bound on the whole run, because each breakpoint cuts the step after it. The bound is kept.
+
+Read-line fit aliased the other bank's samples
+   A full line-to-hold matrix fitted on five frames a bank showed -59 dB of coupling at ff_hot, and a
+   term for the sample loaded during the read left a 436 uV residual with a random pattern. The model
+   keeps each line's own share and offset, and prints the residual of the fit.
