@@ -29,27 +29,38 @@ leaks into the next frame and every hold reloads from zero.
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/ansdft4.toml` of this tree, with the
-matrix simulated from its layout (capacitance extraction) and every other block from its schematic.
-Offsets are the sigma of 20 fixed-seed mismatch samples at tt. The stage runs as three decks side
-by side, each from its own release, with the time step bounded to 0.1 ns.
+The figures below come from `signoff sim` runs of single testbenches at one corner, with the
+matrix simulated from its layout (capacitance extraction) and every other block from its schematic,
+unless a row says otherwise. Offsets are the sigma of 20 fixed-seed mismatch samples at tt. The
+stage runs as two decks side by side at each corner (function with the wake-up lead, and tone),
+each from its own release, with the time step bounded to 0.1 ns. Its figures here were taken at
+reltol 1e-4. A rerun of the tone at reltol 1e-5 moved isolation from 63.1 to 86.5 dB at tt, so at
+1e-4 it reads the transient's numerical floor, and the constant frames scattered by about 0.05%,
+enough to fail the 0.05% settling check at ss_cold. The stage testbench therefore now runs at
+reltol 1e-5, and no whole sign-off run at that tolerance has finished yet. Rows marked "earlier
+whole run" come from the whole `signoff run` of commit c572070, whose blocks are unchanged since
+but for the sequencer's wider wake-up count.
 
 | Row | Specification | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| isolation_tt, isolation (stage) | at least 40 dB at tt, 34 dB | 64.7 dB | 77.6 dB | 71.5 dB | met, and the 40 dB stretch at every corner |
-| function_tt, function (stage) | at most 1% at tt, 2% | 0.192% | 0.284% | 0.253% | met |
-| wake (stage) | at most 1000 ns | 465 ns | 605 ns | 385 ns | met |
-| power (stage) | at most 9 mW at tt | 4.88 mW | 3.05 mW | 7.74 mW | met |
-| powerdown_current (sleep) | at most 5 uA at ff_hot | 0.011 uA | 0.008 uA | 0.92 uA | met |
-| offset_x0 (offset) | sigma at most 4 mV | 3.28 mV | | | met |
-| offset_x1r, x1i, x2, w (offset) | sigma at most 4 mV | 4.11, 4.04, 4.09, 4.26 mV | | | unmet, pending |
-| weight_error (weight) | within +-0.015 | -0.0063 | -0.0072 | +0.0085 | met |
-| weight_error_mismatch (weight, 10 samples) | within +-0.015 | -0.0073 to +0.0063 | -0.0085 to -0.0060 | +0.0069 to +0.0100 | met |
-| droop (hold) | at most 1 mV at ff_hot | 0.0000 mV | 0.0002 mV | 0.0005 mV | met |
-| bias_startup (bias) | at most 300 ns | 155 ns | 174 ns | 112 ns | met |
-| noise_x0 (noise), stretch | at most 600 uV | | | | no figure from this run, whose noise testbench still read a device of the matrix by its schematic name; 576 to 682 uV at the crossed corners |
-| model_agreement, isolation_model | | | | | not built yet |
-| sequencer_bench, _reset, _setup, _hold, _route | | | | | not built yet |
+| isolation_tt, isolation (stage, reltol 1e-4) | at least 40 dB at tt, 34 dB | 63.1 dB | 64.6 dB (lead not settled) | 73.2 dB | met; 86.5 dB at tt and 70.9 dB at ss_cold at reltol 1e-5 (780 ns lead) |
+| function_tt, function (stage, reltol 1e-4) | at most 1% at tt, 2% | 0.196% | no figure: settling check | 0.267% | met at tt and ff_hot |
+| wake (stage, reltol 1e-4) | at most 1000 ns | 465 ns | | 385 ns | met at tt and ff_hot |
+| power (stage) | at most 9 mW at tt | 4.88 mW | | 7.75 mW | met |
+| powerdown_current (sleep) | at most 5 uA at ff_hot | 0.011 uA | 0.008 uA | 0.92 uA | met (earlier whole run) |
+| offset_x0 (offset) | sigma at most 4 mV | 3.28 mV | | | met (earlier whole run) |
+| offset_x1r, x1i, x2, w (offset) | sigma at most 4 mV | 4.11, 4.04, 4.09, 4.26 mV | | | unmet after three designs, pending |
+| weight_error (weight) | within +-0.015 | -0.0063 | -0.0072 | +0.0085 | met (earlier whole run) |
+| weight_error_mismatch (weight, 10 samples) | within +-0.015 | -0.0073 to +0.0063 | -0.0085 to -0.0060 | +0.0069 to +0.0100 | met (earlier whole run) |
+| droop (hold) | at most 1 mV at ff_hot | 0.0000 mV | 0.0002 mV | 0.0005 mV | met (earlier whole run) |
+| bias_startup (bias) | at most 300 ns | 155 ns | 174 ns | 112 ns | met (earlier whole run) |
+| noise_x0 (noise), stretch | at most 600 uV | | | | 576 to 682 uV at the crossed corners |
+| isolation_model (model) | at least 34 dB | 52.1 dB | 46.9 dB | 54.4 dB | met; kT/C noise on tones at bins 0, 1 and 2 and on two half-scale tones, which set it through lane compression |
+| model_agreement (agreement, reltol 1e-4) | within 3 dB | 19.7 dB | 16.5 dB | | unmet, pending: the transistor figure was the 1e-4 floor; 3.05 dB at tt against the 1e-5 tone |
+| sequencer_bench (sequencer) | no failed check | 0 of 97,384 checks on the RTL and 0 on the kit cells | | | met (logic) |
+| sequencer_reset (reset) | no unknown output | 0 | | | met (logic) |
+| sequencer_setup, _hold (flow) | at least 0 ns at slow and fast, 5% derate | 0.259 ns, 0.096 ns | | | met (logic, routed) |
+| sequencer_route (flow) | no violation | 0 | | | met (logic) |
 
 The project's own rows hold cases from the design review:
 
@@ -63,7 +74,7 @@ The project's own rows hold cases from the design review:
 | dr7_stage_ramp (stage) | at least 0 ns at ss_cold | | 160 ns | | met on a run with the matrix from its schematic |
 | dr17_pulse_5ns, _20ns, _100ns (bias) | at least 0 ns | 43, 37, 37 ns | 170, 164, 163 ns | 44, 37, 37 ns | met |
 | weight_startup (bias) | at most 500 ns | 212 ns | 308 ns | 250 ns | met (bias testbench run alone) |
-| valid_spare_frames (stage) | at least 80 ns | 40 ns | 40 ns | 80 ns | unmet, pending |
+| valid_spare_frames (stage, reltol 1e-4) | at least 80 ns | 120 ns | | 160 ns | met with the four-bit wake-up count |
 | break_before_make, _late (phase) | 0.3 to 1 ns | 0.58 to 0.71 ns | 0.73 to 0.87 ns | 0.49 to 0.62 ns | met |
 
 The drawn matrix is judged alone in signoff/matrix.toml: zero DRC errors in KLayout and Magic, an
@@ -100,11 +111,14 @@ make check    # the project's own tests, then signoff run on signoff/matrix.toml
 make demo     # the stage at tt, its five outputs printed frame by frame with valid
 make layout   # also doc/matrix_layout.png
 make crossed  # block testbenches at four crossed corners, into doc/crossed_corners.rst
+make sequencer-bench reset-test flow  # the sequencer against its cycle model, its reset test, its OpenROAD flow
+make datasheet  # doc/datasheet_rows.rst and the datasheet's curves, from the last whole sign-off run
 ```
 
 `make check` is the test command, and `.ci/run` runs it. It needs the tools of this machine:
-ngspice, xschem, Magic, Yosys with read_slang, Python 3 with NumPy and pytest, the sky130A PDK under
-`$PDK_ROOT`, and `signoff`.
+ngspice, xschem, Magic, Yosys with read_slang, Icarus Verilog, OpenROAD-flow-scripts under
+`$FLOW_HOME`, Python 3 with NumPy and pytest (and Matplotlib for `make datasheet`), the sky130A PDK
+under `$PDK_ROOT`, and `signoff`.
 
 `signoff` is the project's sign-off tool. Only a run whose last line reads SIGNOFF PASS is signed
 off. Until then every limit not yet met, and every part not yet built, stands in `signoff/pending`
@@ -118,9 +132,12 @@ with its reason, and `signoff run` ends SIGNOFF OPEN.
 | spice/ | delay_line, matrix and the top cell ansdft4, hand-written SPICE |
 | layout/ | the Magic script that draws the matrix, and the script of its picture |
 | rtl/ | the sequencer in SystemVerilog and its synthesis script |
+| tb/ | the sequencer's Icarus testbenches: against the model's vectors, and the reset test |
+| flow/ | the sequencer's OpenROAD flow: configuration, constraints and report script |
+| model/ | the Python model of the stage, its block runs, the model and agreement testbenches, and the sequencer's cycle model |
 | benches/ | ngspice testbenches, one per figure group |
 | ansdft4/ | measurement code that the testbenches call, the stage's parts and their stimulus |
-| tools/ | netlist conversion for the synthesised sequencer, testbench run times, the crossed corners |
+| tools/ | netlist conversion for the synthesised sequencer, testbench run times, the crossed corners, the datasheet's tables and curves |
 | signoff/ | the sign-off configurations (ansdft4, matrix), the locked limits and the pending list |
 | tests/ | the project's own tests, and the planted faults in tests/faults/ |
-| doc/ | design review and design notes |
+| doc/ | datasheet, design review and design notes |
