@@ -186,6 +186,22 @@ Stage decks still too long for CI
    0.13% from their final value at the end of a 780 ns lead, which failed the 0.05% settling check and
    pulled the tone isolation down to 63.5 dB, so the lead is 900 ns.
 
+Isolation and settling read the transient's Newton error
+   The tone part rerun at reltol 1e-5, all else equal, gave 86.5 dB of isolation at tt against 63.1 dB
+   at 1e-4, and 70.9 against 63.5 dB at ss_cold. At 1e-4, X(0) and X(2) showed 0.05 mV of equal
+   response at the 90 and 270 degree phases, and the constant frames scattered by 0.05 to 0.09%
+   (banks A and B apart by about 0.05%), because every held sample carries Newton error near reltol
+   times its 0.9 V common mode. With the 900 ns lead, ss_cold's last four constant frames then
+   differed by 0.053% and failed the settling check. Gear integration at 1e-4 gave 78.3 dB but the
+   same scatter, and reltol 3e-5 left banks 0.03% apart (73.9 dB). At 1e-5 the frames agree within
+   0.004% at tt, so the stage testbench runs at reltol 1e-5, at about 1.8 times the time points.
+
+Model agreement judged against the floor
+   At reltol 1e-4 the agreement row compared the model with the transient's own error: 19.7 dB at tt
+   and 16.5 dB at ss_cold. Against the reltol 1e-5 tone at tt the model's 83.5 dB is 3.05 dB from
+   the transistors' 86.5 dB, and its gain reads 1.9% high, because the model's delay-line run uses
+   ideal 5 ns load windows where the stage's windows come from the sequencer's cells.
+
 Tracking residue of 7% at ss_cold
    The 1.48 pF hold that brings r to 0.42 slows tracking through the 500 ohm source, and the residue
    at the sampling instant is 7.1% at ss_cold, against the plan's 3%. It is a gain common to every

@@ -97,8 +97,12 @@ The last column says whether that test has run, and where.
        floor.
      - serious
      - The agreement runs the model without noise on the frames of the transistor run.
-     - Agreement testbench, with the model.
-     - not built yet
+     - Agreement testbench, with the model, printing the model with noise on and off.
+     - Run (extracted matrix, stage at reltol 1e-4): 19.7 dB at tt and 16.5 dB at ss_cold, unmet
+       (pending). The model gives 83.3 dB without noise and 67.4 dB with it at tt. The transistor
+       figure moved by 23 dB at reltol 1e-5, so it was the floor, and against that run the model is
+       3.05 dB away. The stage now runs at reltol 1e-5; no agreement run at that tolerance has
+       finished.
    * - DR10
      - CI does not fit in its time with the offset testbench on the whole stage.
      - serious
@@ -106,7 +110,8 @@ The last column says whether that test has run, and where.
      - CI prints the run time of every testbench run.
      - CI prints every run time. The stage takes about 38 minutes a corner, well above the 8 minutes
        planned, and sets the length of CI, near 40 minutes. A tighter transient tolerance than the
-       one used would lengthen it further.
+       one used would lengthen it further. With the extracted matrix, the agreement testbench and
+       the stage at reltol 1e-5 a whole run is estimated at over two hours (pending).
    * - DR11
      - The order of sel[3:0] was undefined. If the sequencer and the weight unit read it in opposite
        orders, codes 1 to 3 give 0.083, 0.292 and 0.625, and no testbench sees it: the weight
@@ -147,14 +152,16 @@ The last column says whether that test has run, and where.
      - The stage's figures sat on its time grid: constant frames scattered by 0.035% (tt) and 0.045%
        (ss_cold), so ss_cold gave no figure.
      - serious
-     - A bound of 0.1 ns on the time step over the whole stage run. The stage runs as three parts side
-       by side (wake, function, tone), each from its own release. Every load window opens from a
-       flip-flop, as the read phases do.
+     - A bound of 0.1 ns on the time step over the whole stage run, and reltol 1e-5. The stage runs
+       as two parts side by side (function with the wake-up lead, and tone), each from its own
+       release. Every load window opens from a flip-flop, as the read phases do.
      - Testbench ``stage`` at three corners. A rerun of the tone part at a tenfold tighter tolerance.
      - Run (extracted matrix): every corner gives its figures. The constant frames from 1.1 to 1.6 us
        agree within 0.031% at tt (banks A and B differ by 0.030%), 0.012% at ss_cold and 0.0003% at
-       ff_hot, so tt misses the 0.02% aimed at. The rerun at a tenfold tighter tolerance was started
-       and stopped unfinished for time (pending).
+       ff_hot, so tt misses the 0.02% aimed at. The rerun of the tone at reltol 1e-5 moved isolation
+       from 63.1 to 86.5 dB at tt and from 63.5 to 70.9 dB at ss_cold, and the constant frames at tt
+       then agree within 0.004%, so the stage now runs at 1e-5. Its own rerun at 1e-6 was stopped
+       unfinished (pending).
    * - DR15
      - X(0)'s offset miss was one sample (seed 8, 15.0 mV).
      - serious
@@ -187,8 +194,12 @@ The last column says whether that test has run, and where.
        quarter of the tail, because a larger R_deg raises the tails' share of the offset and a lower
        gain would have the cascodes, whose gates sit on vdd, leave saturation at ff_hot.
      - Testbench ``matrix`` (signoff/matrix.toml) prints each lane's full-range compression on the
-       extracted matrix. The model's multi-tone row is not built yet.
-     - Run (matrix testbench, extracted): compression 0.6% to 0.7% over the corners. The quarter of the tail is not met (about 36% at ss_cold by estimate, pending).
+       extracted matrix. The model carries each lane's compression into its two-tone record.
+     - Run (matrix testbench, extracted): compression 0.6% to 0.7% over the corners. The quarter of
+       the tail is not met (about 36% at ss_cold by estimate, pending). Model testbench: the two
+       half-scale tones set isolation_model (52.1, 46.9 and 54.4 dB, met). Agreement on the two
+       tones at reltol 1e-4: 0.043% (tt) and 0.065% (ss_cold) of X(0) full range after one fitted
+       gain.
    * - DR19
      - W's offset was judged at code 4 alone, and grows as 1/c at lower codes.
      - moderate
