@@ -54,7 +54,7 @@ but for the sequencer's wider wake-up count.
 | weight_error_mismatch (weight, 10 samples) | within +-0.015 | -0.0073 to +0.0063 | -0.0085 to -0.0060 | +0.0069 to +0.0100 | met (earlier whole run) |
 | droop (hold) | at most 1 mV at ff_hot | 0.0000 mV | 0.0002 mV | 0.0005 mV | met (earlier whole run) |
 | bias_startup (bias) | at most 300 ns | 155 ns | 174 ns | 112 ns | met (earlier whole run) |
-| noise_x0 (noise), stretch | at most 600 uV | | | | 576 to 682 uV at the crossed corners |
+| noise_x0 (noise), stretch | at most 600 uV | 610 uV | 512 uV | 696 uV | stretch, unmet at tt and ff_hot (the noise testbench of the clean-clone sign-off run of 7eff6e6, which had not finished as a whole) |
 | isolation_model (model) | at least 34 dB | 52.1 dB | 46.9 dB | 54.4 dB | met; kT/C noise on tones at bins 0, 1 and 2 and on two half-scale tones, which set it through lane compression |
 | model_agreement (agreement, reltol 1e-4) | within 3 dB | 19.7 dB | 16.5 dB | | unmet, pending: the transistor figure was the 1e-4 floor; 3.05 dB at tt against the 1e-5 tone |
 | sequencer_bench (sequencer) | no failed check | 0 of 97,384 checks on the RTL and 0 on the kit cells | | | met (logic) |
