@@ -215,4 +215,6 @@ The last column says whether that test has run, and where.
        point.
      - Stretch row noise_x0 at three corners.
      - Built. At the crossed corners, with the extracted matrix: 576 to 682 uV, missed above 600 uV
-       at the two hot corners. No figure at the locked corners is recorded here yet.
+       at the two hot corners. At the locked corners (noise testbench of a clean-clone sign-off run,
+       extracted matrix): 610 uV at tt, 512 uV at ss_cold and 696 uV at ff_hot, missed at tt and
+       ff_hot.
