@@ -31,12 +31,16 @@ TONE_FRAMES_USED = 3
 FULL_RANGE_X0 = 2 * stimulus.FULL_RANGE
 
 
+def has_drawn_matrix(netlist):
+    """A drawn matrix comes with the cells, as its extraction."""
+    return re.search(r"(?im)^\.subckt\s+matrix\s", Path(netlist).read_text()) is not None
+
+
 def deck_text(part, header, netlist):
     """One part's deck: the corner, the cells as signoff gives them, the levels above, the bench and the part's stimulus."""
     lines = [f"ansdft4 stage testbench, {part} part", f'.include "{header}"', f'.include "{netlist}"']
 
-    # a drawn matrix comes with the cells, as its extraction
-    drawn = re.search(r"(?im)^\.subckt\s+matrix\s", Path(netlist).read_text())
+    drawn = has_drawn_matrix(netlist)
     lines += [f'.include "{ROOT / level}"' for level in LEVELS if not (drawn and level.endswith("matrix.spice"))]
     lines.append(f'.include "{Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / STANDARD_CELLS}"')
     lines += [f'.include "{ROOT / "benches/stage_bench.spice"}"', f'.include "{ROOT / stimulus.stimulus_path(part)}"', ".end"]

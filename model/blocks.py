@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from ansdft4 import stimulus
+from ansdft4.stage import SPICE_ERROR, has_drawn_matrix
 from ansdft4.measure import MeasureError, sample
 from ansdft4.record import read_columns
 
@@ -17,8 +18,6 @@ from .parameters import CODES, Parameters
 
 ROOT = Path(__file__).resolve().parent.parent
 HERE = Path(__file__).resolve().parent
-SPICE_ERROR = re.compile(r"(?im)^\s*(error|fatal)\b(?!\s*=)|timestep too small|simulation\(s\) aborted|"
-                         r"unable to open|could not find|undefined parameter|too (few|many) parameters")
 
 SLOT_NS = stimulus.SLOT_NS
 FRAME_NS = stimulus.FRAME_SLOTS * SLOT_NS
@@ -75,10 +74,8 @@ def deck_text(title, body, stimulus_lines, stop_ns):
         raise MeasureError("SIGNOFF_HEADER or SIGNOFF_NETLIST is not set")
     lines = [title, f'.include "{header}"', f'.include "{netlist}"']
 
-    # a drawn matrix comes with the cells, as its extraction
-    drawn = re.search(r"(?im)^\.subckt\s+matrix\s", Path(netlist).read_text())
     lines.append(f'.include "{ROOT / "spice/delay_line.spice"}"')
-    if not drawn:
+    if not has_drawn_matrix(netlist):
         lines.append(f'.include "{ROOT / "spice/matrix.spice"}"')
     lines += ["vsupply vdd 0 {vdd}", f".param stop_time={stop_ns:.6g}n", *stimulus_lines]
     lines += [f'.include "{HERE / body}"', ".end"]
