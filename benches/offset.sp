@@ -72,6 +72,9 @@ cwn wn 0 200f
 .save v(r0p) v(r0n) v(r1p) v(r1n) v(r2p) v(r2n) v(r3p) v(r3n)
 .save v(xdelay.xb0.holdp) v(xdelay.xb0.holdn) v(xdelay.xb1.holdp) v(xdelay.xb1.holdn)
 .save v(xdelay.xb2.holdp) v(xdelay.xb2.holdn) v(xdelay.xb3.holdp) v(xdelay.xb3.holdn)
+* KLU, and reltol 1e-5 with trtol 100 as in the stage testbench: against the default solver at reltol 1e-4
+* the nominal offsets moved by under 0.05 uV and the gains by under 0.03%, and the run took 40% less time
+.option klu reltol=1e-5 trtol=100
 .tran 1n 960n
 
 .control

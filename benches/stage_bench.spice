@@ -1,7 +1,8 @@
 * the stage testbench around the cell; each part adds its supply, pd and input stimulus
 * reltol 1e-5: at 1e-4 each held sample carries about 0.05% of Newton error, which moved the
-* constant frames apart and set bin isolation near 63 dB
-.option klu trtol=20 reltol=1e-5
+* constant frames apart and set bin isolation near 63 dB; trtol 100 keeps the truncation tolerance
+* near the configuration's and took a third less time than trtol 20 with the frames as close
+.option klu trtol=100 reltol=1e-5
 
 * clock rising at every 10 ns, inputs change on the falling edge
 vclk clksrc 0 pulse(0 {vdd} 9.9n 0.2n 0.2n 4.8n 10n)

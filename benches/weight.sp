@@ -109,6 +109,8 @@ cf2n f2n 0 200f
 cf3p f3p 0 200f
 cf3n f3n 0 200f
 
+* KLU, reltol 1e-5 and trtol 100, as in the stage testbench
+.option klu reltol=1e-5 trtol=100
 .save v(xp) v(xn) v(yp) v(yn)
 .control
 tran 1n 1380n

@@ -44,8 +44,9 @@ cx2n x2n 0 200f
 + v(xdelay.xb2.holdp) v(xdelay.xb2.holdn) v(xdelay.xb3.holdp) v(xdelay.xb3.holdn)
 + v(r0p) v(r0n) v(r1p) v(r1n) v(r2p) v(r2n) v(r3p) v(r3n)
 
-* the step stays bounded to 0.1 ns, because a 0.5 ns bound moved the held samples by 0.1 to 0.2%
-.option klu
+* the step stays bounded to 0.1 ns, because a 0.5 ns bound moved the held samples by 0.1 to 0.2%;
+* the Newton and truncation tolerances are the stage testbench's
+.option klu reltol=1e-5 trtol=100
 .tran 0.1n {stop_time} 0 0.1n
 
 .control
