@@ -196,6 +196,26 @@ Isolation and settling read the transient's Newton error
    same scatter, and reltol 3e-5 left banks 0.03% apart (73.9 dB). At 1e-5 the frames agree within
    0.004% at tt, so the stage testbench runs at reltol 1e-5, at about 1.8 times the time points.
 
+CI ran over two hours
+   The whole sign-off run did not finish within CI's two hours. At reltol 1e-5 and trtol 20 each stage
+   deck took about 100 minutes of one core; seven stage decks and three agreement decks ran, the command
+   benches start two or three simulations each, so more simulations ran than there are cores, and the
+   agreement and model benches, listed last, started an hour in. An 820 ns window of the tone part at
+   tt, eight runs side by side, took 1402 s at reltol 1e-4 and trtol 7 (constant frames within
+   0.027%), 2033 s at 1e-5 and trtol 20 (0.0075%), 1322 s at 1e-5 and trtol 100 (0.009%), and 978 s
+   at 2e-5 and trtol 100 (0.035%); a 1 ns step bound in place of 0.1 ns gave 1143 to 1853 s but 0.015
+   to 0.05%. An iteration of the stage takes 18 ms against 9.5 ms for the offset testbench, which has
+   the same analog blocks without the sequencer's 1,185 kit-cell transistors, and device evaluation
+   is three quarters of the time. ngspice's device bypass made the offset run a fifth faster but moved
+   the nominal offsets by up to 0.08 mV, so it is not used. The stage testbench now runs at reltol 1e-5
+   with trtol 100; the offset, weight and delay-line runs take the same tolerances and KLU (the offset
+   run 40% faster, its nominal offsets within 0.05 uV). Sign-off starts the benches in the order of
+   the specification's rows, so the agreement and model benches wait behind the 20 offset and 33
+   weight runs; the stage's decks, which start first and run longest, now run at niceness 10, so the
+   benches queued behind them get the cores first. The tone holds three frames a phase (the last two
+   are used, the first carrying the reload memory of the phase before) and the two-tone record six
+   frames, which takes 160 ns from each tone deck and 240 ns from each agreement deck.
+
 Model agreement judged against the floor
    At reltol 1e-4 the agreement row compared the model with the transient's own error: 19.7 dB at tt
    and 16.5 dB at ss_cold. Against the reltol 1e-5 tone at tt the model's 83.5 dB is 3.05 dB from
