@@ -135,17 +135,32 @@ means the Python model with its parameters from block runs at the corner. "logic
 sequencer's Icarus and OpenROAD runs. Rows under pending are not met yet, and signoff/pending gives
 each one's reason.
 
-The table of every row at every corner, with the run behind each figure, is written into
-datasheet_rows.rst by ``make datasheet`` from a whole sign-off run (tools/datasheet.py). The main
-figures of the runs made so far are in the README.
+The table below is written into datasheet_rows.rst by ``make datasheet`` from a whole sign-off run
+(tools/datasheet.py), and names that run. A cell with a range gives the lowest and highest of the
+samples; "--" marks a corner at which the row is not asked.
+
+.. include:: datasheet_rows.rst
 
 Curves
 ------
 
-``make datasheet`` also draws, from the same run, bin isolation of the 25 MHz full-range tone at
-each corner on the transistor stage and on the model (isolation.png), W against Re X(1) at full
-swing for every code at each corner (weight_gain.png), and the outputs and valid after pd is
-released at tt (wake_up.png).
+``make datasheet`` also draws these curves from the same run.
+
+.. figure:: isolation.png
+
+   Bin isolation of the 25 MHz full-range tone at each corner, on the transistor stage with the
+   extracted matrix and on the model with its block runs at the corner; the crosses are the model
+   over mismatch samples of its block runs at tt. The dashed line is the 40 dB asked at tt, the
+   dotted line the 34 dB asked at every corner.
+
+.. figure:: weight_gain.png
+
+   W against Re X(1) at full swing for every code, at each corner, from the weight testbench.
+
+.. figure:: wake_up.png
+
+   The five outputs and valid after pd is released at 100 ns, at tt, from the stage's function
+   part.
 
 Drawn core
 ----------

@@ -212,9 +212,22 @@ CI ran over two hours
    run 40% faster, its nominal offsets within 0.05 uV). Sign-off starts the benches in the order of
    the specification's rows, so the agreement and model benches wait behind the 20 offset and 33
    weight runs; the stage's decks, which start first and run longest, now run at niceness 10, so the
-   benches queued behind them get the cores first. The tone holds three frames a phase (the last two
-   are used, the first carrying the reload memory of the phase before) and the two-tone record six
-   frames, which takes 160 ns from each tone deck and 240 ns from each agreement deck.
+   benches queued behind them get the cores first. The tone holds three frames a phase, which the
+   read grid cuts into two whole frames, both used (against three before), and the two-tone record
+   six frames, which takes 160 ns from each tone deck and 240 ns from each agreement deck.
+
+Constant frames at ss_cold at trtol 100
+   The whole run of 172e70f gave every stage figure at tt and ff_hot, but at ss_cold the stage command
+   stopped: the last four constant frames of the ramp part differed by 0.164%, and those of the
+   function part by 0.066% (Re X(2)), against the 0.05% settling check, with no trend from frame to
+   frame. The 820 ns window at tt that chose trtol 100 had shown 0.009%, and an earlier ss_cold tone
+   part at trtol 20 had passed the check, so the looser truncation tolerance is the cause at ss_cold,
+   where each hold still moves when its switch opens. trtol 20 at ss_cold alone would add about a
+   hundred core-minutes and take the whole run past CI's two hours, so the stage rows at ss_cold stay
+   pending without a figure until the sampling instants are resolved without a tighter tolerance over
+   the whole run. The same run's agreement part at tt read 70.4 dB against 86.5 dB at trtol 20 (there
+   with three tone frames a phase in place of two), so isolation at tt is not yet shown to be clear
+   of the floor either.
 
 Model agreement judged against the floor
    At reltol 1e-4 the agreement row compared the model with the transient's own error: 19.7 dB at tt

@@ -98,11 +98,11 @@ The last column says whether that test has run, and where.
      - serious
      - The agreement runs the model without noise on the frames of the transistor run.
      - Agreement testbench, with the model, printing the model with noise on and off.
-     - Run (extracted matrix, stage at reltol 1e-4): 19.7 dB at tt and 16.5 dB at ss_cold, unmet
-       (pending). The model gives 83.3 dB without noise and 67.4 dB with it at tt. The transistor
-       figure moved by 23 dB at reltol 1e-5, so it was the floor, and against that run the model is
-       3.05 dB away. The stage now runs at reltol 1e-5; no agreement run at that tolerance has
-       finished.
+     - Run (whole run of 172e70f, extracted matrix, stage at reltol 1e-5 with trtol 100): 14.8 dB
+       (tt), 11.3 dB (ss_cold) and 23.0 dB (ff_hot), unmet (pending). Transistors 70.4, 80.5 and
+       82.3 dB; the model 85.2, 91.8 and 59.3 dB without noise and 67.9, 64.5 and 57.9 dB with it.
+       At reltol 1e-4 the transistor figure was the floor (19.7 and 16.5 dB then); whether 70.4 dB
+       at tt is clear of the floor at trtol 100 waits for the 1e-6 rerun (DR14).
    * - DR10
      - CI does not fit in its time with the offset testbench on the whole stage.
      - serious
@@ -111,7 +111,9 @@ The last column says whether that test has run, and where.
      - CI prints every run time. The stage takes about 38 minutes a corner, well above the 8 minutes
        planned, and sets the length of CI, near 40 minutes. A tighter transient tolerance than the
        one used would lengthen it further. With the extracted matrix, the agreement testbench and
-       the stage at reltol 1e-5 a whole run is estimated at over two hours (pending).
+       the stage at reltol 1e-5 with trtol 20 a whole run took over two hours and CI stopped it. At
+       trtol 100, with KLU in the block testbenches and the stage's decks at lower priority, the
+       clean-clone CI of 172e70f took 103 minutes, still far above the 35 aimed at (pending).
    * - DR11
      - The order of sel[3:0] was undefined. If the sequencer and the weight unit read it in opposite
        orders, codes 1 to 3 give 0.083, 0.292 and 0.625, and no testbench sees it: the weight
@@ -156,12 +158,14 @@ The last column says whether that test has run, and where.
        as two parts side by side (function with the wake-up lead, and tone), each from its own
        release. Every load window opens from a flip-flop, as the read phases do.
      - Testbench ``stage`` at three corners. A rerun of the tone part at a tenfold tighter tolerance.
-     - Run (extracted matrix): every corner gives its figures. The constant frames from 1.1 to 1.6 us
-       agree within 0.031% at tt (banks A and B differ by 0.030%), 0.012% at ss_cold and 0.0003% at
-       ff_hot, so tt misses the 0.02% aimed at. The rerun of the tone at reltol 1e-5 moved isolation
-       from 63.1 to 86.5 dB at tt and from 63.5 to 70.9 dB at ss_cold, and the constant frames at tt
-       then agree within 0.004%, so the stage now runs at 1e-5. Its own rerun at 1e-6 was stopped
-       unfinished (pending).
+     - Run (extracted matrix): at reltol 1e-4 the constant frames agreed within 0.031% at tt, 0.012%
+       at ss_cold and 0.0003% at ff_hot; the rerun of the tone at reltol 1e-5 moved isolation from
+       63.1 to 86.5 dB at tt and from 63.5 to 70.9 dB at ss_cold, so 1e-4 was the floor. To fit CI
+       the stage now runs at 1e-5 with trtol 100 (0.009% on an 820 ns window at tt). In the whole
+       run of 172e70f tt and ff_hot give every figure (isolation 70.4 and 82.3 dB), but at ss_cold
+       the constant frames scatter by 0.066% (function part) and 0.164% (ramp part) against the
+       0.05% settling check, so ss_cold gives no stage figure (pending). The rerun at a tenfold
+       tighter tolerance (1e-6) has not finished (pending).
    * - DR15
      - X(0)'s offset miss was one sample (seed 8, 15.0 mV).
      - serious

@@ -54,14 +54,32 @@ def pending_keys():
     return keys
 
 
-def source(row, values):
+def benches_of(config):
+    """Each [[bench]] of a configuration and the files it includes, by name."""
+    data = tomllib.loads(Path(config).read_text())
+    found = {}
+    for included in [data.get("include", [])] if isinstance(data.get("include"), str) else data.get("include", []):
+        found |= benches_of(included)
+    return found | {bench["name"]: bench for bench in data.get("bench", [])}
+
+
+def holds_matrix(bench):
+    """A bench simulates the drawn matrix when it lists it among its cells or instantiates it in its deck."""
+    if "matrix" in bench.get("cell", []):
+        return True
+    deck = bench.get("deck")
+    return bool(deck) and re.search(r"(?m)^x\S*\s.*\bmatrix\s*$", Path(deck).read_text()) is not None
+
+
+def source(row, benches):
     bench = row["figure"].split(".")[0]
     if bench in MODEL_BENCHES:
         return "model"
     if bench in LOGIC_BENCHES:
         return "logic"
-    netlists = {value["netlist"] for value in values}
-    return "extracted core" if any("extract" in words or "layout" in words for words in netlists) else "schematic"
+    if bench not in benches:
+        raise DatasheetError(f"row {row['name']} names bench {bench}, which no configuration holds")
+    return "extracted core" if holds_matrix(benches[bench]) else "schematic"
 
 
 def limit_text(row):
@@ -80,7 +98,7 @@ def limit_text(row):
 def corner_text(row, values, corner):
     here = [value for value in values if value["where"].split()[0] == corner]
     if not here:
-        return "--"
+        return "no figure" if corner in row.get("corners", CORNERS) else "--"
     numbers = np.array([float(value["value"]) for value in here])
     if row.get("samples") and row.get("statistic") == "sigma":
         return f"{np.std(numbers, ddof=1):.3g} (sigma)"
@@ -103,12 +121,13 @@ def table(run_name):
              "   * - Row\n     - Limit\n     - tt\n     - ss_cold\n     - ff_hot\n     - From\n     - Status\n"]
     for name, config in CONFIGS.items():
         values = values_of(name)
+        benches = benches_of(config)
         for row in rows_of(config):
             mine = [value for value in values if value["row"] == row["name"]]
             if not mine and row["name"] not in pending:
                 raise DatasheetError(f"row {row['name']} has no value in build/signoff/{name} and is not pending")
             cells = [row["name"], limit_text(row), *(corner_text(row, mine, corner) for corner in CORNERS),
-                     source(row, mine), status(row, mine, pending)]
+                     source(row, benches), status(row, mine, pending)]
             lines.append("   * - " + "\n     - ".join(cells) + "\n")
     Path("doc/datasheet_rows.rst").write_text("".join(lines))
 
@@ -132,9 +151,30 @@ def weight_gains(corner):
 
 
 def corner_figures(figure):
+    """A figure at each corner: as judged under any row without samples, else as its bench printed it at that
+    corner in the same run, when a row over several corners was left without value by another corner."""
     values = values_of("ansdft4")
-    row = next(row for row in rows_of(CONFIGS["ansdft4"]) if row["figure"] == figure and not row.get("samples"))
-    return {value["where"]: float(value["value"]) for value in values if value["row"] == row["name"]}
+    names = {row["name"] for row in rows_of(CONFIGS["ansdft4"]) if row["figure"] == figure and not row.get("samples")}
+    found = {value["where"]: float(value["value"]) for value in values if value["row"] in names}
+    bench, quantity = figure.split(".")
+    for corner in CORNERS:
+        log = Path("build/signoff/ansdft4/spec") / bench / corner / "command.log"
+        if corner not in found and log.exists():
+            printed = re.findall(rf"(?m)^{quantity} = (\S+)$", log.read_text())
+            if printed:
+                found[corner] = float(printed[-1])
+    return found
+
+
+def sample_figures(row_name):
+    """Each corner's figures of a row over mismatch samples."""
+    found = {}
+    for value in values_of("ansdft4"):
+        if value["row"] == row_name:
+            found.setdefault(value["where"].split()[0], []).append(float(value["value"]))
+    if not found:
+        raise DatasheetError(f"row {row_name} has no value in build/signoff/ansdft4")
+    return found
 
 
 def plots():
@@ -147,8 +187,15 @@ def plots():
     stage = corner_figures("stage.isolation_db")
     model = corner_figures("model.isolation_db")
     place = np.arange(len(CORNERS))
-    axis.bar(place - 0.2, [stage[corner] for corner in CORNERS], 0.4, label="transistors, extracted core")
+    axis.bar(place - 0.2, [stage.get(corner, np.nan) for corner in CORNERS], 0.4, label="transistors, extracted core")
+    for corner in CORNERS:
+        if corner not in stage:
+            axis.text(CORNERS.index(corner) - 0.2, 2, "no figure", rotation=90, ha="center", va="bottom", fontsize=7)
     axis.bar(place + 0.2, [model[corner] for corner in CORNERS], 0.4, label="model")
+    samples = sample_figures("isolation_model_mismatch")
+    for corner, numbers in samples.items():
+        axis.plot(np.full(len(numbers), CORNERS.index(corner) + 0.2), numbers, "kx", markersize=4,
+                  label=f"model, {len(numbers)} mismatch samples")
     axis.axhline(40, color="k", linestyle="--", linewidth=0.8)
     axis.axhline(34, color="k", linestyle=":", linewidth=0.8)
     axis.set_xticks(place, CORNERS)
