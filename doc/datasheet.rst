@@ -137,7 +137,10 @@ each one's reason.
 
 The table below is written into datasheet_rows.rst by ``make datasheet`` from a whole sign-off run
 (tools/datasheet.py), and names that run. A cell with a range gives the lowest and highest of the
-samples; "--" marks a corner at which the row is not asked.
+samples; "--" marks a corner at which the row is not asked; "no figure" a corner that gave none.
+Sign-off judges a row over several corners only where every corner gave a value, so a figure marked
+"(printed)" is one that the testbench printed at that corner in the same run, in a row left unjudged
+by another corner.
 
 .. include:: datasheet_rows.rst
 

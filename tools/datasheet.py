@@ -95,10 +95,21 @@ def limit_text(row):
     return words
 
 
+def printed(figure, corner):
+    """The figure as a command bench printed it at a corner in the run, or None."""
+    bench, quantity = figure.split(".")
+    log = Path("build/signoff/ansdft4/spec") / bench / corner / "command.log"
+    found = re.findall(rf"(?m)^{quantity} = (\S+)$", log.read_text()) if log.exists() else []
+    return float(found[-1]) if found else None
+
+
 def corner_text(row, values, corner):
     here = [value for value in values if value["where"].split()[0] == corner]
     if not here:
-        return "no figure" if corner in row.get("corners", CORNERS) else "--"
+        if corner not in row.get("corners", CORNERS):
+            return "--"
+        number = None if row.get("samples") else printed(row["figure"], corner)
+        return "no figure" if number is None else f"{number:.4g} (printed)"
     numbers = np.array([float(value["value"]) for value in here])
     if row.get("samples") and row.get("statistic") == "sigma":
         return f"{np.std(numbers, ddof=1):.3g} (sigma)"
@@ -111,7 +122,7 @@ def status(row, values, pending):
     if row["name"] in pending:
         return "pending"
     if row.get("stretch"):
-        return "stretch"
+        return "stretch" if values else "stretch, no figure"
     return "met" if values else "not run"
 
 
@@ -124,7 +135,7 @@ def table(run_name):
         benches = benches_of(config)
         for row in rows_of(config):
             mine = [value for value in values if value["row"] == row["name"]]
-            if not mine and row["name"] not in pending:
+            if not mine and row["name"] not in pending and not row.get("stretch"):
                 raise DatasheetError(f"row {row['name']} has no value in build/signoff/{name} and is not pending")
             cells = [row["name"], limit_text(row), *(corner_text(row, mine, corner) for corner in CORNERS),
                      source(row, benches), status(row, mine, pending)]
@@ -156,13 +167,9 @@ def corner_figures(figure):
     values = values_of("ansdft4")
     names = {row["name"] for row in rows_of(CONFIGS["ansdft4"]) if row["figure"] == figure and not row.get("samples")}
     found = {value["where"]: float(value["value"]) for value in values if value["row"] in names}
-    bench, quantity = figure.split(".")
     for corner in CORNERS:
-        log = Path("build/signoff/ansdft4/spec") / bench / corner / "command.log"
-        if corner not in found and log.exists():
-            printed = re.findall(rf"(?m)^{quantity} = (\S+)$", log.read_text())
-            if printed:
-                found[corner] = float(printed[-1])
+        if corner not in found and printed(figure, corner) is not None:
+            found[corner] = printed(figure, corner)
     return found
 
 
