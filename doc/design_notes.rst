@@ -214,7 +214,11 @@ CI ran over two hours
    weight runs; the stage's decks, which start first and run longest, now run at niceness 10, so the
    benches queued behind them get the cores first. The tone holds three frames a phase, which the
    read grid cuts into two whole frames, both used (against three before), and the two-tone record
-   six frames, which takes 160 ns from each tone deck and 240 ns from each agreement deck.
+   six frames, which takes 160 ns from each tone deck and 240 ns from each agreement deck. The
+   clean-clone CI of 172e70f then took 6161 s (103 minutes), with two other simulations beside it at
+   the lowest priority: the stage's decks ran 91 minutes of wall time, the agreement decks 53, and
+   the planted faults, run after the rows, another 10. The 35 minutes aimed at stays out of reach with
+   these decks (pending ci_time).
 
 Constant frames at ss_cold at trtol 100
    The whole run of 172e70f gave every stage figure at tt and ff_hot, but at ss_cold the stage command
