@@ -1,7 +1,8 @@
 * the stage testbench around the cell; each part adds its supply, pd and input stimulus
 * reltol 1e-5: at 1e-4 each held sample carries about 0.05% of Newton error, which moved the
 * constant frames apart and set bin isolation near 63 dB; trtol 100 keeps the truncation tolerance
-* near the configuration's and took a third less time than trtol 20 with the frames as close
+* near the configuration's and took a third less time than trtol 20 with the frames as close at tt,
+* but at ss_cold they scatter by up to 0.16% (design notes)
 .option klu trtol=100 reltol=1e-5
 
 * clock rising at every 10 ns, inputs change on the falling edge
