@@ -64,11 +64,12 @@ def benches_of(config):
 
 
 def holds_matrix(bench):
-    """A bench simulates the drawn matrix when it lists it among its cells or instantiates it in its deck."""
+    """A bench simulates the drawn matrix when it lists it among its cells, or its deck instantiates the
+    matrix or the whole stage, which holds it."""
     if "matrix" in bench.get("cell", []):
         return True
     deck = bench.get("deck")
-    return bool(deck) and re.search(r"(?m)^x\S*\s.*\bmatrix\s*$", Path(deck).read_text()) is not None
+    return bool(deck) and re.search(r"(?m)^x\S*\s.*\b(matrix|ansdft4)\s*$", Path(deck).read_text()) is not None
 
 
 def source(row, benches):
