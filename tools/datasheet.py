@@ -27,14 +27,17 @@ class DatasheetError(RuntimeError):
     pass
 
 
-def rows_of(config):
-    """Every [[spec]] row of a configuration and the files it includes, in order."""
-    path = Path(config)
-    data = tomllib.loads(path.read_text())
-    rows = []
+def entries_of(config, key):
+    """Every entry under key ([[spec]], [[bench]]) of a configuration and the files it includes, in order."""
+    data = tomllib.loads(Path(config).read_text())
+    entries = []
     for included in [data.get("include", [])] if isinstance(data.get("include"), str) else data.get("include", []):
-        rows += rows_of(included)
-    return rows + data.get("spec", [])
+        entries += entries_of(included, key)
+    return entries + data.get(key, [])
+
+
+def rows_of(config):
+    return entries_of(config, "spec")
 
 
 def values_of(name):
@@ -56,11 +59,7 @@ def pending_keys():
 
 def benches_of(config):
     """Each [[bench]] of a configuration and the files it includes, by name."""
-    data = tomllib.loads(Path(config).read_text())
-    found = {}
-    for included in [data.get("include", [])] if isinstance(data.get("include"), str) else data.get("include", []):
-        found |= benches_of(included)
-    return found | {bench["name"]: bench for bench in data.get("bench", [])}
+    return {bench["name"]: bench for bench in entries_of(config, "bench")}
 
 
 def holds_matrix(bench):
@@ -96,20 +95,20 @@ def limit_text(row):
     return words
 
 
-def printed(figure, corner):
-    """The figure as a command bench printed it at a corner in the run, or None."""
+def printed(name, figure, corner):
+    """The figure as a command bench of configuration name printed it at a corner in the run, or None."""
     bench, quantity = figure.split(".")
-    log = Path("build/signoff/ansdft4/spec") / bench / corner / "command.log"
+    log = Path("build/signoff") / name / "spec" / bench / corner / "command.log"
     found = re.findall(rf"(?m)^{quantity} = (\S+)$", log.read_text()) if log.exists() else []
     return float(found[-1]) if found else None
 
 
-def corner_text(row, values, corner):
+def corner_text(name, row, values, corner):
     here = [value for value in values if value["where"].split()[0] == corner]
     if not here:
         if corner not in row.get("corners", CORNERS):
             return "--"
-        number = None if row.get("samples") else printed(row["figure"], corner)
+        number = None if row.get("samples") else printed(name, row["figure"], corner)
         return "no figure" if number is None else f"{number:.4g} (printed)"
     numbers = np.array([float(value["value"]) for value in here])
     if row.get("samples") and row.get("statistic") == "sigma":
@@ -138,7 +137,7 @@ def table(run_name):
             mine = [value for value in values if value["row"] == row["name"]]
             if not mine and row["name"] not in pending and not row.get("stretch"):
                 raise DatasheetError(f"row {row['name']} has no value in build/signoff/{name} and is not pending")
-            cells = [row["name"], limit_text(row), *(corner_text(row, mine, corner) for corner in CORNERS),
+            cells = [row["name"], limit_text(row), *(corner_text(name, row, mine, corner) for corner in CORNERS),
                      source(row, benches), status(row, mine, pending)]
             lines.append("   * - " + "\n     - ".join(cells) + "\n")
     Path("doc/datasheet_rows.rst").write_text("".join(lines))
@@ -169,8 +168,9 @@ def corner_figures(figure):
     names = {row["name"] for row in rows_of(CONFIGS["ansdft4"]) if row["figure"] == figure and not row.get("samples")}
     found = {value["where"]: float(value["value"]) for value in values if value["row"] in names}
     for corner in CORNERS:
-        if corner not in found and printed(figure, corner) is not None:
-            found[corner] = printed(figure, corner)
+        number = None if corner in found else printed("ansdft4", figure, corner)
+        if number is not None:
+            found[corner] = number
     return found
 
 
