@@ -47,7 +47,7 @@ build/layout/matrix_lvs.spice: spice/matrix.spice build/xschem/adder.spice
 doc/matrix_layout.png: build/layout/matrix.gds layout/picture.py
 	klayout -zz -r layout/picture.py -rd gds=$< -rd png=$@
 
-STIMULI := $(foreach part,function tone ramp agreement,benches/stage_$(part).spice)
+STIMULI := $(foreach part,function ramp agreement,benches/stage_$(part).spice)
 
 $(STIMULI) &: ansdft4/stimulus.py
 	$(PYTHON) -m ansdft4.stimulus
@@ -64,7 +64,7 @@ check: test
 # the stage at tt, frame by frame
 demo: all
 	signoff sim signoff/ansdft4.toml stage --corner tt --out build/demo
-	@for part in function tone; do echo "== $$part"; cat build/demo/spec/stage/tt/$$part/frames.txt; done
+	@cat build/demo/spec/stage/tt/function/frames.txt
 
 # block testbenches at the corners beyond the locked three, outside CI
 CROSSED_BENCHES := bias track phase hold weight offset sleep noise

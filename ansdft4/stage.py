@@ -214,10 +214,8 @@ def measure(names, folder, vdd):
         random = np.intersect1d(valid["function"], function.whole_frames("random"))
         figures["random_codes"] = "".join(str(code) for code in function.codes[random])
         figures["alternating_difference_pct"] = alternating_difference_pct(function, settled["function"][0], gain)
-
-    if "tone" in parts:
-        figures["isolation_db"] = tone_isolation_db(parts["tone"])
-        figures["power_mw"] = tone_power_mw(parts["tone"], vdd)
+        figures["isolation_db"] = tone_isolation_db(function)
+        figures["power_mw"] = tone_power_mw(function, vdd)
 
     for part in parts.values():
         part.write_frames(folder, gain)

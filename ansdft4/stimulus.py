@@ -32,9 +32,9 @@ TWO_TONE_MHZ = (25.0, 10.0)
 TAIL_SLOTS = 8
 WAKE_CODE = 4
 
-# parts run side by side, each from its own release; the function part's lead gives the wake-up,
-# and the ramp part powers up with pd low
-PARTS = ("function", "tone")
+# the function part carries the wake-up lead, reloads, every code and the tone; the ramp part, run beside
+# it at ss_cold, powers up with pd low
+PARTS = ("function",)
 RAMP_PART = "ramp"
 AGREEMENT_PART = "agreement"
 
@@ -77,7 +77,7 @@ def build(part):
         slots += list(np.round(rng.uniform(-1, 1, RANDOM_FRAMES * FRAME_SLOTS), 4))
         sections.append(Section("random", start, len(slots)))
 
-    if part in ("tone", AGREEMENT_PART):
+    if part in ("function", AGREEMENT_PART):
         for phase in TONE_PHASES:
             start = len(slots)
             slots += [round(math.cos(math.pi * k / 2 + math.radians(phase)), 12) for k in range(TONE_FRAMES * FRAME_SLOTS)]

@@ -78,16 +78,14 @@ def test_known_records(records):
 
 def test_later_valid_gives_more_spare(records):
     synthetic_record(records, "function", valid_frame=VALID_FRAME + 2)
-    assert measured(records)["valid_spare_ns"] - measured(records, ["function"])["valid_spare_ns"] == pytest.approx(0)
     assert measured(records)["valid_spare_ns"] == pytest.approx(
         FIRST_FRAME_NS + 35 + 40 * (VALID_FRAME + 2) - stimulus.RELEASE_NS - measured(records)["wake_ns"])
 
 
 @pytest.mark.parametrize("part, damage, words", [
-    ("function", {"valid_frame": 1}, "before the outputs settled"),
-    ("tone", {"valid_frame": 1}, "tone part, before the outputs settled"),
+    ("function", {"valid_frame": 1}, "function part, before the outputs settled"),
     ("function", {"settle_ns": 400.0}, "not settled"),
-    ("tone", {"stop_ns": 1200.0}, "before"),
+    ("function", {"stop_ns": 1200.0}, "before"),
     ("function", {"glitch_ns": 1020.0}, "once a frame"),
 ])
 def test_damaged_record_fails(records, part, damage, words):
@@ -103,13 +101,13 @@ def test_garbled_record_fails(records):
 
 
 def test_missing_part_fails(records):
-    (records / "tone" / "stage.txt").unlink()
+    (records / "function" / "stage.txt").unlink()
     with pytest.raises(stage.MeasureError, match="missing"):
         measured(records)
 
 
 def test_record_cut_short_fails(records):
-    synthetic_record(records, "tone", stop_ns=1200.0)
+    synthetic_record(records, "function", stop_ns=1200.0)
     with pytest.raises(stage.MeasureError, match="before"):
         measured(records)
 
@@ -145,10 +143,10 @@ def test_deck_includes_the_drawn_matrix_once(tmp_path):
     schematic.write_text(".subckt adder ib\n.ends\n")
     drawn = tmp_path / "drawn.spice"
     drawn.write_text(".subckt matrix ib0\n.ends\n")
-    assert "spice/matrix.spice" in stage.deck_text("tone", "header.spice", schematic)
-    deck = stage.deck_text("tone", "header.spice", drawn)
+    assert "spice/matrix.spice" in stage.deck_text("function", "header.spice", schematic)
+    deck = stage.deck_text("function", "header.spice", drawn)
     assert "spice/matrix.spice" not in deck
-    assert "stage_tone.spice" in deck and "header.spice" in deck and "drawn.spice" in deck
+    assert "stage_function.spice" in deck and "header.spice" in deck and "drawn.spice" in deck
 
 
 def test_unknown_part_fails():
@@ -164,8 +162,8 @@ def test_ramp_part_alongside_the_others(records):
 
 
 def test_parts_at_a_corner():
-    words = ["function", "tone", "ramp:ss_cold"]
-    assert stage.parts_at(words, "ss_cold") == ["function", "tone", "ramp"]
-    assert stage.parts_at(words, "tt") == ["function", "tone"]
+    words = ["function", "ramp:ss_cold"]
+    assert stage.parts_at(words, "ss_cold") == ["function", "ramp"]
+    assert stage.parts_at(words, "tt") == ["function"]
     with pytest.raises(ValueError):
         stage.parts_at(["nokit:tt"], "tt")

@@ -11,8 +11,7 @@ def test_committed_stimulus_is_current(part):
 
 def test_sections_and_codes():
     names = {part: [section.name for section in stimulus.build(part)[1]] for part in (*stimulus.PARTS, stimulus.AGREEMENT_PART)}
-    assert names == {"function": ["lead", "alternating", "random"],
-                     "tone": ["lead", "tone0", "tone180", "tone90", "tone270"],
+    assert names == {"function": ["lead", "alternating", "random", "tone0", "tone180", "tone90", "tone270"],
                      "agreement": ["lead", "tone0", "tone180", "tone90", "tone270", "two_tone"]}
     slots, sections = stimulus.build("function")
     assert np.max(np.abs(slots)) <= 1.0
@@ -20,7 +19,8 @@ def test_sections_and_codes():
     begin = stimulus.slot_start_ns(random.first) + 20
     codes = [stimulus.code_at(begin + 40 * frame + 5, sections) for frame in range(-1, 9)]
     assert codes == [4, 0, 1, 2, 3, 4, 5, 6, 7, 4]
-    assert stimulus.code_at(500.0, stimulus.build("tone")[1]) == stimulus.WAKE_CODE
+    assert stimulus.code_at(500.0, sections) == stimulus.WAKE_CODE
+    assert stimulus.code_at(stimulus.slot_start_ns(sections[3].first), sections) == stimulus.WAKE_CODE
 
 
 def test_parts_start_from_release():
