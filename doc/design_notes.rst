@@ -231,7 +231,18 @@ Constant frames at ss_cold at trtol 100
    pending without a figure until the sampling instants are resolved without a tighter tolerance over
    the whole run. The same run's agreement part at tt read 70.4 dB against 86.5 dB at trtol 20 (there
    with three tone frames a phase in place of two), so isolation at tt is not yet shown to be clear
-   of the floor either.
+   of the floor either. On the 1010 ns lead at ss_cold, eight runs side by side, the last four constant
+   frames differed by 0.055% at trtol 100 with the 0.1 ns bound (1639 s of one core), 0.110% at
+   trtol 50, 0.042% with damped trapezoidal steps (xmu 0.4), 0.058% and 0.039% with breakpoints every
+   0.1 and 0.25 ns over the 2 ns after each rising clock edge, 0.035% at a 0.07 ns bound (1828 s) and
+   0.0085% at 0.05 ns (2066 s). The load switch opens 0.74 ns after the clock edge at ss_cold, where
+   the truncation error already keeps the steps near 5 ps, so the error is made during tracking, as in
+   Constant frames scatter at ss_cold, and trtol 100 no longer bounds it. At tt the tone part at
+   0.05 ns gave 90.5 dB of isolation against 70.4 dB at 0.1 ns, with its constant frames within
+   0.0016% against 0.0065%, so the 0.1 ns bound had also set the isolation figure at tt. The stage
+   testbench now bounds the step to 0.05 ns at every corner. To pay for the quarter more time, the tone runs in the function
+   part after its random frames, so each corner runs one deck of 2165 ns in place of two, each with its
+   own 1000 ns lead.
 
 Model agreement judged against the floor
    At reltol 1e-4 the agreement row compared the model with the transient's own error: 19.7 dB at tt
