@@ -28,9 +28,6 @@ SAMPLE_DELAY_NS = 35.0
 SETTLED_FRAMES = 4
 SETTLED_AGREEMENT = 0.0005
 TONE_FRAMES_USED = 2
-# the stage's decks are the longest of the configuration and start first; they yield to the benches queued
-# behind them, so that the agreement and model benches are not held back
-NICENESS = 10
 FULL_RANGE_X0 = 2 * stimulus.FULL_RANGE
 
 
@@ -50,8 +47,8 @@ def deck_text(part, header, netlist):
     return "\n".join(lines) + "\n"
 
 
-def simulate(parts, folder, niceness=0):
-    """Run every part's deck in its own folder, one ngspice each, side by side, at the niceness given."""
+def simulate(parts, folder):
+    """Run every part's deck in its own folder, one ngspice each, side by side."""
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise MeasureError("SIGNOFF_HEADER or SIGNOFF_NETLIST is not set")
@@ -61,7 +58,7 @@ def simulate(parts, folder, niceness=0):
         place.mkdir(parents=True, exist_ok=True)
         (place / "run.sp").write_text(deck_text(part, header, netlist))
         with (place / "run.log").open("w") as log:
-            runs[part] = subprocess.Popen(["nice", "-n", str(niceness), "ngspice", "-b", "run.sp"], cwd=place, stdout=log,
+            runs[part] = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=place, stdout=log,
                                           stderr=subprocess.STDOUT)
     failed = []
     for part, process in runs.items():
@@ -244,7 +241,7 @@ def main(argv):
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
     if not vdd > 0:
         raise MeasureError("SIGNOFF_VDD is not set")
-    simulate(names, folder, NICENESS)
+    simulate(names, folder)
     report(measure(names, folder, vdd))
     return 0
 

@@ -32,8 +32,8 @@ TWO_TONE_MHZ = (25.0, 10.0)
 TAIL_SLOTS = 8
 WAKE_CODE = 4
 
-# the function part carries the wake-up lead, reloads, every code and the tone; the ramp part, run beside
-# it at ss_cold, powers up with pd low
+# the function part holds the wake-up lead, the reloads, every code and the tone, and the ramp part
+# powers up with pd low beside it at ss_cold
 PARTS = ("function",)
 RAMP_PART = "ramp"
 AGREEMENT_PART = "agreement"
