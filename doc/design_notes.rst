@@ -242,7 +242,26 @@ Constant frames at ss_cold at trtol 100
    0.0016% against 0.0065%, so the 0.1 ns bound had also set the isolation figure at tt. The stage
    testbench now bounds the step to 0.05 ns at every corner. To pay for the quarter more time, the tone runs in the function
    part after its random frames, so each corner runs one deck of 2165 ns in place of two, each with its
-   own 1000 ns lead.
+   own 1000 ns lead. The whole run of e21a890 then gave every stage figure at ss_cold: isolation
+   67.8 dB, frame error 0.268%, wake 605 ns, valid 120 ns after it, and the ramp part's valid 160 ns
+   after its outputs settled.
+
+Isolation at reltol 1e-6
+   The tone part (release, 900 ns lead, four phases of three frames) rerun at reltol 1e-6 with
+   trtol 100 and the 0.05 ns bound gave 85.4 dB at tt against 90.5 dB at 1e-5, and 68.4 dB against
+   67.3 dB at ss_cold, with the constant frames within 0.0017% and 0.0076%. Each 1e-6 run took about
+   6400 s of one core. At tt the leakage left is the transient's own, near -85 to -90 dB, far below
+   the 40 dB limit but not resolved to the 3 dB the agreement row asks, and at ss_cold the 1.1 dB
+   move is just over the 1 dB aimed at. Not mended (pending dr14_floor_run).
+
+Stage decks held back by their priority
+   With the tone in the function part and the 0.05 ns bound, each stage deck takes about 81 minutes
+   of one core, against 45 to 50 before. At niceness 10 the decks had about 7 minutes of processor
+   time in their first 30 minutes of wall time, while the offset, weight and agreement runs held the
+   cores, and the stage command of the clean-clone CI of e21a890 ended 123 minutes after the
+   sign-off run began (the whole CI took 8092 s; three floor runs at reltol 1e-6 ran beside it at the same
+   niceness). The stage's decks, now the longest jobs of the run by far, run at normal priority from
+   the start. A whole run has not been timed since.
 
 Model agreement judged against the floor
    At reltol 1e-4 the agreement row compared the model with the transient's own error: 19.7 dB at tt

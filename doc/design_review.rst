@@ -98,11 +98,13 @@ The last column says whether that test has run, and where.
      - serious
      - The agreement runs the model without noise on the frames of the transistor run.
      - Agreement testbench, with the model, printing the model with noise on and off.
-     - Run (whole run of 172e70f, extracted matrix, stage at reltol 1e-5 with trtol 100): 14.8 dB
-       (tt), 11.3 dB (ss_cold) and 23.0 dB (ff_hot), unmet (pending). Transistors 70.4, 80.5 and
-       82.3 dB; the model 85.2, 91.8 and 59.3 dB without noise and 67.9, 64.5 and 57.9 dB with it.
-       At reltol 1e-4 the transistor figure was the floor (19.7 and 16.5 dB then); whether 70.4 dB
-       at tt is clear of the floor at trtol 100 waits for the 1e-6 rerun (DR14).
+     - Run (whole run of e21a890, extracted matrix, stage at reltol 1e-5, trtol 100 and a 0.05 ns
+       step bound): 5.2 dB (tt), 24.5 dB (ss_cold) and 31.0 dB (ff_hot), unmet (pending).
+       Transistors 90.5, 67.3 and 90.3 dB; the model 85.2, 91.8 and 59.3 dB without noise and 67.9,
+       64.5 and 57.9 dB with it. At reltol 1e-4 the transistor figure was the floor (19.7 and 16.5 dB
+       then), and at a 0.1 ns step bound it was 70.4 dB at tt. The model's delay-line run opens ideal
+       5 ns load windows where the sequencer's are shorter, and its fit took the read-line share of r0
+       partly from a start-up frame (pending).
    * - DR10
      - CI does not fit in its time with the offset testbench on the whole stage.
      - serious
@@ -113,7 +115,9 @@ The last column says whether that test has run, and where.
        one used would lengthen it further. With the extracted matrix, the agreement testbench and
        the stage at reltol 1e-5 with trtol 20 a whole run took over two hours and CI stopped it. At
        trtol 100, with KLU in the block testbenches and the stage's decks at lower priority, the
-       clean-clone CI of 172e70f took 103 minutes, still far above the 35 aimed at (pending).
+       clean-clone CI of 172e70f took 103 minutes. With the 0.05 ns step bound that of e21a890 took
+       135 minutes, with three other long runs beside it, and its stage decks were held back by
+       their lower priority, which is now removed. Both are far above the 35 aimed at (pending).
    * - DR11
      - The order of sel[3:0] was undefined. If the sequencer and the weight unit read it in opposite
        orders, codes 1 to 3 give 0.083, 0.292 and 0.625, and no testbench sees it: the weight
@@ -154,18 +158,20 @@ The last column says whether that test has run, and where.
      - The stage's figures sat on its time grid: constant frames scattered by 0.035% (tt) and 0.045%
        (ss_cold), so ss_cold gave no figure.
      - serious
-     - A bound of 0.1 ns on the time step over the whole stage run, and reltol 1e-5. The stage runs
-       as two parts side by side (function with the wake-up lead, and tone), each from its own
-       release. Every load window opens from a flip-flop, as the read phases do.
+     - A bound of 0.05 ns on the time step over the whole stage run, and reltol 1e-5 with trtol 100.
+       The stage runs one deck at each corner from its release (wake-up lead, reloads, every code and
+       the tone), and at ss_cold the ramp part beside it. Every load window opens from a flip-flop,
+       as the read phases do.
      - Testbench ``stage`` at three corners. A rerun of the tone part at a tenfold tighter tolerance.
-     - Run (extracted matrix): at reltol 1e-4 the constant frames agreed within 0.031% at tt, 0.012%
-       at ss_cold and 0.0003% at ff_hot; the rerun of the tone at reltol 1e-5 moved isolation from
-       63.1 to 86.5 dB at tt and from 63.5 to 70.9 dB at ss_cold, so 1e-4 was the floor. To fit CI
-       the stage now runs at 1e-5 with trtol 100 (0.009% on an 820 ns window at tt). In the whole
-       run of 172e70f tt and ff_hot give every figure (isolation 70.4 and 82.3 dB), but at ss_cold
-       the constant frames scatter by 0.066% (function part) and 0.164% (ramp part) against the
-       0.05% settling check, so ss_cold gives no stage figure (pending). The rerun at a tenfold
-       tighter tolerance (1e-6) has not finished (pending).
+     - Run (extracted matrix): at reltol 1e-4 the tone gave 63.1 dB at tt, and 86.5 dB at 1e-5, so
+       1e-4 was the floor. At trtol 100 a 0.1 ns bound left the ss_cold constant frames 0.055% apart
+       and isolation at tt at 70.4 dB; at 0.05 ns the frames agree within 0.0085% at ss_cold and
+       0.0016% at tt, where the tone gives 90.5 dB. The whole run of e21a890 gives every stage figure
+       at the three corners (isolation 91.6, 67.8 and 90.9 dB, every settling check met). The tone part rerun at reltol 1e-6
+       (same deck and step bound) moved isolation from 90.5 to 85.4 dB at tt and from 67.3 to
+       68.4 dB at ss_cold, more than the 1 dB asked (pending): near 85 to 90 dB the tt figure is the
+       transient's own floor, far above the 40 dB limit but not resolved to the 3 dB of the agreement
+       row.
    * - DR15
      - X(0)'s offset miss was one sample (seed 8, 15.0 mV).
      - serious

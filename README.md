@@ -29,25 +29,22 @@ leaks into the next frame and every hold reloads from zero.
 
 ## Results
 
-The figures below come from the whole `signoff run` of commit 172e70f in a clean-clone CI run, with
+The figures below come from the whole `signoff run` of commit e21a890 in a clean-clone CI run, with
 the matrix simulated from its layout (capacitance extraction) and every other block from its
 schematic; model rows come from the Python model with its block runs at the corner, logic rows from
 the sequencer's Icarus and OpenROAD runs. Offsets are the sigma of 20 fixed-seed mismatch samples at
-tt. The stage runs as decks side by side at each corner (function with the wake-up lead, and tone),
-each from its own release, at reltol 1e-5 with trtol 100 and the time step bounded to 0.1 ns. At
-ss_cold the stage's constant frames scattered by more than its 0.05% settling check at that
-tolerance, so the stage command stopped there and its rows have no ss_cold figure (pending, see the
-design notes). Stage figures at tt and ff_hot of rows that also ask ss_cold are those the stage
-testbench printed in the same run; sign-off judged such a row as a whole only where every corner gave
-a value. doc/datasheet_rows.rst holds every row at every corner as sign-off judged it.
+tt. The stage runs one deck at each corner from its release (the wake-up lead, reloads, every code
+and the 25 MHz tone), and at ss_cold the ramp part beside it, at reltol 1e-5 with trtol 100 and the
+time step bounded to 0.05 ns. doc/datasheet_rows.rst holds every row at every corner as sign-off
+judged it.
 
 | Row | Specification | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| isolation_tt (stage) | at least 40 dB at tt | 70.4 dB | | | met |
-| isolation (stage) | at least 34 dB | 70.4 dB | no figure | 82.3 dB | pending: no ss_cold figure |
-| function_tt (stage) | at most 1% at tt | 0.188% | | | met |
-| function (stage) | at most 2% | 0.188% | no figure | 0.254% | pending: no ss_cold figure |
-| wake (stage) | at most 1000 ns | 465 ns | no figure | 385 ns | pending: no ss_cold figure |
+| isolation_tt (stage) | at least 40 dB at tt | 91.6 dB | | | met |
+| isolation (stage) | at least 34 dB | 91.6 dB | 67.8 dB | 90.9 dB | met |
+| function_tt (stage) | at most 1% at tt | 0.193% | | | met |
+| function (stage) | at most 2% | 0.193% | 0.268% | 0.260% | met |
+| wake (stage) | at most 1000 ns | 465 ns | 605 ns | 385 ns | met |
 | power (stage) | at most 9 mW at tt | 4.88 mW | | 7.74 mW | met |
 | powerdown_current (sleep) | at most 5 uA at ff_hot | 0.011 uA | 0.008 uA | 0.92 uA | met |
 | offset_x0 (offset) | sigma at most 4 mV | 3.28 mV | | | met |
@@ -58,7 +55,7 @@ a value. doc/datasheet_rows.rst holds every row at every corner as sign-off judg
 | bias_startup (bias) | at most 300 ns | 155 ns | 175 ns | 112 ns | met |
 | noise_x0 (noise), stretch | at most 600 uV | 610 uV | 512 uV | 696 uV | stretch, unmet at tt and ff_hot |
 | isolation_model (model) | at least 34 dB | 52.1 dB | 46.9 dB | 54.4 dB | met; kT/C noise on tones at bins 0, 1 and 2 and on two half-scale tones, which set it through lane compression |
-| model_agreement (agreement) | within 3 dB | 14.8 dB | 11.3 dB | 23.0 dB | unmet, pending: transistors 70.4, 80.5 and 82.3 dB, model without noise 85.2, 91.8 and 59.3 dB |
+| model_agreement (agreement) | within 3 dB | 5.2 dB | 24.5 dB | 31.0 dB | unmet, pending: transistors 90.5, 67.3 and 90.3 dB, model without noise 85.2, 91.8 and 59.3 dB |
 | sequencer_bench (sequencer) | no failed check | 0 of 97,384 checks on the RTL and 0 on the kit cells | | | met (logic) |
 | sequencer_reset (reset) | no unknown output | 0 | | | met (logic) |
 | sequencer_setup, _hold (flow) | at least 0 ns at slow and fast, 5% derate | 0.259 ns, 0.096 ns | | | met (logic, routed) |
@@ -69,14 +66,14 @@ The project's own rows hold cases from the design review:
 | Row | Bound | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | dr1_tracking_symmetry (track) | within +-0.2% at ss_cold | | 0.054% | | met |
-| dr2_reload_memory (stage) | within +-0.1% | -0.0074% | no figure | -0.0087% | pending: no ss_cold figure |
+| dr2_reload_memory (stage) | within +-0.1% | -0.0073% | -0.0344% | -0.0061% | met |
 | dr4_weight_compression (weight) | within +-0.3% | -0.089% | -0.158% | -0.071% | met |
 | dr7_ready_late (bias) | at least 0 ns | 127 ns | 275 ns | 86 ns | met |
 | dr7_ramp_1us, dr7_ramp_1ms (bias_ramp) | at least 0 ns | 195 ns, 105 us | 365 ns, 89 us | 190 ns, 129 us | met |
-| dr7_stage_ramp (stage) | at least 0 ns at ss_cold | | no figure | | pending: the ramp part's frames scatter by 0.164% |
+| dr7_stage_ramp (stage) | at least 0 ns at ss_cold | | 160 ns | | met |
 | dr17_pulse_5ns, _20ns, _100ns (bias) | at least 0 ns | 43, 37, 37 ns | 170, 163, 163 ns | 44, 37, 37 ns | met |
 | weight_startup (bias) | at most 500 ns | 212 ns | 308 ns | 250 ns | met |
-| valid_spare_frames (stage) | at least 80 ns | 120 ns | no figure | 160 ns | pending: no ss_cold figure |
+| valid_spare_frames (stage) | at least 80 ns | 120 ns | 120 ns | 160 ns | met |
 | break_before_make, _late (phase) | 0.3 to 1 ns | 0.58 to 0.71 ns | 0.73 to 0.87 ns | 0.49 to 0.62 ns | met |
 | isolation_model_mismatch (model, 3 samples at tt), stretch | at least 34 dB | 44.8 to 50.3 dB | | | stretch, met |
 | offset_w_code1, _code2, _code3 (offset), stretch | sigma at most 4 mV | 5.96, 4.59, 4.32 mV | | | stretch, unmet |
@@ -84,8 +81,8 @@ The project's own rows hold cases from the design review:
 The drawn matrix is judged alone in signoff/matrix.toml: zero DRC errors in KLayout and Magic, an
 LVS match, and its lane leakage on the extracted netlist (at least 55 dB, a share of the 40 dB that
 leaves most of it to mismatch and tracking) above 130 dB at every corner. The outputs are 0.79 (tt),
-0.66 (ss_cold) and 0.84 (ff_hot) of the half transform (one fitted gain; the stage testbench at tt and
-ff_hot, the agreement testbench's own stage deck at ss_cold). Power is specified at tt only. Every figure of a
+0.66 (ss_cold) and 0.84 (ff_hot) of the half transform (one fitted gain, from the stage testbench).
+Power is specified at tt only. Every figure of a
 `make check` run is also in `build/signoff/ansdft4/report.json`, and doc/crossed_corners.rst holds
 the block testbenches at four crossed corners.
 
