@@ -240,9 +240,9 @@ Constant frames at ss_cold at trtol 100
    Constant frames scatter at ss_cold, and trtol 100 no longer bounds it. At tt the tone part at
    0.05 ns gave 90.5 dB of isolation against 70.4 dB at 0.1 ns, with its constant frames within
    0.0016% against 0.0065%, so the 0.1 ns bound had also set the isolation figure at tt. The stage
-   testbench now bounds the step to 0.05 ns at every corner. To pay for the quarter more time, the tone runs in the function
-   part after its random frames, so each corner runs one deck of 2165 ns in place of two, each with its
-   own 1000 ns lead. The whole run of e21a890 then gave every stage figure at ss_cold: isolation
+   testbench now bounds the step to 0.05 ns at every corner. To pay for the quarter more time, the
+   tone runs in the function part after its random frames, so each corner runs one deck of 2165 ns
+   in place of two, each with its own 1000 ns lead. The whole run of e21a890 then gave every stage figure at ss_cold: isolation
    67.8 dB, frame error 0.268%, wake 605 ns, valid 120 ns after it, and the ramp part's valid 160 ns
    after its outputs settled.
 
@@ -259,8 +259,8 @@ Stage decks held back by their priority
    of one core, against 45 to 50 before. At niceness 10 the decks had about 7 minutes of processor
    time in their first 30 minutes of wall time, while the offset, weight and agreement runs held the
    cores, and the stage command of the clean-clone CI of e21a890 ended 123 minutes after the
-   sign-off run began (the whole CI took 8092 s; three floor runs at reltol 1e-6 ran beside it at the same
-   niceness). The stage's decks, now the longest jobs of the run by far, run at normal priority from
+   sign-off run began (the whole CI took 8092 s, and three floor runs at reltol 1e-6 ran beside it
+   at the same niceness). The stage's decks, now the longest jobs of the run by far, run at normal priority from
    the start. A whole run has not been timed since.
 
 Model agreement judged against the floor

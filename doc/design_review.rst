@@ -167,8 +167,8 @@ The last column says whether that test has run, and where.
        1e-4 was the floor. At trtol 100 a 0.1 ns bound left the ss_cold constant frames 0.055% apart
        and isolation at tt at 70.4 dB; at 0.05 ns the frames agree within 0.0085% at ss_cold and
        0.0016% at tt, where the tone gives 90.5 dB. The whole run of e21a890 gives every stage figure
-       at the three corners (isolation 91.6, 67.8 and 90.9 dB, every settling check met). The tone part rerun at reltol 1e-6
-       (same deck and step bound) moved isolation from 90.5 to 85.4 dB at tt and from 67.3 to
+       at the three corners (isolation 91.6, 67.8 and 90.9 dB, every settling check met). The tone
+       part rerun at reltol 1e-6 (same deck and step bound) moved isolation from 90.5 to 85.4 dB at tt and from 67.3 to
        68.4 dB at ss_cold, more than the 1 dB asked (pending): near 85 to 90 dB the tt figure is the
        transient's own floor, far above the 40 dB limit but not resolved to the 3 dB of the agreement
        row.
