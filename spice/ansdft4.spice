@@ -4,9 +4,6 @@
 
 xbias pd ready vcm ib_m0 ib_m1 ib_m2 ib_m3 ib_w ib_f0 ib_f1 ib_f2 ib_f3 ib_f4 vdd vss bias
 
-xsequencer clk pd ready coef0 coef1 coef2 ld_a0 ld_a1 ld_a2 ld_a3 ld_b0 ld_b1 ld_b2 ld_b3
-+ rd_a rd_b eq sel0 sel1 sel2 sel3 valid vdd vss sequencer
-
 xdelay inp inn r0p r0n r1p r1n r2p r2n r3p r3n ld_a0 ld_a1 ld_a2 ld_a3 ld_b0 ld_b1 ld_b2 ld_b3
 + rd_a rd_b eq pd vdd vss delay_line
 
@@ -21,6 +18,11 @@ xf1r ib_f1 a1rp a1rn x1rp x1rn vdd vss follower
 xf1i ib_f2 a1ip a1in x1ip x1in vdd vss follower
 xf2 ib_f3 a2p a2n x2p x2n vdd vss follower
 xfw ib_f4 awp awn wp wn vdd vss follower
+
+* the logic comes after every analog block, so a mismatch sample draws the same values for the
+* analog devices whether the sequencer is simulated as kit cells or co-simulated
+xsequencer clk pd ready coef0 coef1 coef2 ld_a0 ld_a1 ld_a2 ld_a3 ld_b0 ld_b1 ld_b2 ld_b3
++ rd_a rd_b eq sel0 sel1 sel2 sel3 valid vdd vss sequencer
 
 * estimated wire loads between blocks
 cw_a0p a0p vss 15f
