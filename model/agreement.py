@@ -159,7 +159,9 @@ def main():
     _, slots, codes, first_bank = aligned_slots(part)
     quiet = model_outputs(parameters, slots, codes, first_bank, noise=False)
     noisy = model_outputs(parameters, slots, codes, first_bank, noise=True)
-    stage.report(compare(part, quiet, noisy))
+    figures = compare(part, quiet, noisy)
+    figures["model_memory_pct"] = 100 * parameters.memory[np.argmax(np.abs(parameters.memory))]
+    stage.report(figures)
     return 0
 
 

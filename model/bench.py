@@ -42,6 +42,14 @@ def parameter_figures(parameters):
     figures["hold_pf"] = 1e12 * parameters.hold_capacitance.mean()
     figures["superposition_pct"] = 100 * parameters.superposition
     figures["noise_uv"] = 1e6 * input_noise(parameters)
+
+    # one-frame memory of each lane, and the lane that carries the most
+    for lane, name in enumerate(LANES):
+        figures[f"memory_{name}_pct"] = 100 * parameters.memory[lane]
+    figures["memory_pct"] = 100 * parameters.memory[np.argmax(np.abs(parameters.memory))]
+    figures["memory_residual_uv"] = 1e6 * parameters.memory_residual
+    for name, seconds in parameters.run_seconds.items():
+        figures[f"cpu_{name}_s"] = seconds
     return figures
 
 

@@ -1,5 +1,8 @@
 """Block runs of the model: short decks of the delay line, the matrix and the weight unit through
-$SIGNOFF_HEADER and $SIGNOFF_NETLIST, and the parameters fitted to their records."""
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST, and the parameters fitted to their records.
+
+Every deck holds the stage's blocks in the stage's order, so a mismatch sample draws the same values in
+each of them as in the stage."""
 
 import os
 import re
@@ -26,12 +29,18 @@ START_NS = 20.0
 FULL_RANGE = stimulus.FULL_RANGE
 COMMON_MODE = stimulus.COMMON_MODE
 
-# frames alternate between the banks, and each bank loads zero, then the rows of a Hadamard matrix at full
-# range, so that every cell sees both signs and each line's neighbours change sign apart from it
+# frames alternate between the banks, and each bank loads the rows of a Hadamard matrix at full range, so
+# that each line's neighbours change sign apart from it
 HADAMARD = np.array([[1, 1, 1, 1], [1, -1, 1, -1], [1, 1, -1, -1], [1, -1, -1, 1]], dtype=float)
-BANK_ROWS = ((None, 0, 1, 2, 3), (None, 1, 3, 0, 2))
-HOLD_PATTERN = np.array([np.zeros(4) if row is None else HADAMARD[row]
-                         for pair in zip(*BANK_ROWS) for row in pair])
+BANK_ROWS = ((0, 1, 2, 3), (1, 3, 0, 2))
+
+# then bank A loads zero three times, after frames of bank B whose outputs differ in every lane, so that
+# what a zero frame reads beyond its own offset is the memory of the frame before; these frames also give
+# every cell a second level
+MEMORY_PATTERN = np.array(stimulus.WAKE_PATTERN) / max(stimulus.WAKE_PATTERN)
+MEMORY_FRAMES = (np.zeros(4), -MEMORY_PATTERN, np.zeros(4), MEMORY_PATTERN, np.zeros(4))
+HOLD_PATTERN = np.array([HADAMARD[row] for pair in zip(*BANK_ROWS) for row in pair] + list(MEMORY_FRAMES))
+MEMORY_SPREAD = 0.01
 HOLD_SETTLE_NS = 2.0
 READ_LEAD_NS = 0.5
 READ_SETTLE_NS = 30.0
@@ -44,10 +53,19 @@ LINE_FULL = 0.074
 CHECKS = {"tone0": (1, 0, -1, 0), "tone90": (0, -1, 0, 1)}
 STATE_NS = FRAME_NS
 DRIFT_LIMIT = 2e-4
+WEIGHT_LINES = np.array([1.0, 0.0, -1.0, 0.0])
 
 SEGMENTS = {0: 0b0000, 1: 0b0001, 2: 0b0011, 3: 0b0111, 4: 0b1111}
+STAGE_BLOCKS = "stage_blocks.spice"
+LINE_SOURCES = "line_sources.spice"
+
+# devices whose threshold draw each deck prints, and how they print
+KIT_PREFIX = "sky130_fd_pr__"
+PAIR_DEVICE = "sky130_fd_pr__nfet_01v8_lvt"
+DRAW_LABELS = ("switch", "pair", "weight", "follower")
+DRAW = re.compile(r"(?m)^draw_(\w+)\s*=\s*(\S+)\s*$")
 LANE_COLUMNS = ["time", "l0", "l1", "l2", "l3", "a0", "a1r", "a1i", "a2", "a1c", "x0", "x1r", "x1i", "x2"]
-HOLD_COLUMNS = ["time", "ha0", "ha1", "ha2", "ha3", "hb0", "hb1", "hb2", "hb3", "l0", "l1", "l2", "l3"]
+HOLD_COLUMNS = ["time", "ha0", "ha1", "ha2", "ha3", "hb0", "hb1", "hb2", "hb3", "l0", "l1", "l2", "l3", "a0", "a1r", "a1i", "a2"]
 WEIGHT_COLUMNS = ["time", "a1r", "aw", "w"]
 ADDERS = ("a0", "a1r", "a1i", "a2")
 FOLLOWERS = ("x0", "x1r", "x1i", "x2")
@@ -68,18 +86,41 @@ def level(vdd, high):
     return vdd if high else 0.0
 
 
-def deck_text(title, body, stimulus_lines, stop_ns):
+def signoff_files():
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise MeasureError("SIGNOFF_HEADER or SIGNOFF_NETLIST is not set")
+    return header, netlist
+
+
+def deck_text(title, bodies, stimulus_lines, stop_ns):
+    """The stage's blocks first, then the bench sources, then each body with the run's own kit devices and
+    its analysis, and last the lines that print the draws."""
+    header, netlist = signoff_files()
     lines = [title, f'.include "{header}"', f'.include "{netlist}"']
 
     lines.append(f'.include "{ROOT / "spice/delay_line.spice"}"')
     if not has_drawn_matrix(netlist):
         lines.append(f'.include "{ROOT / "spice/matrix.spice"}"')
-    lines += ["vsupply vdd 0 {vdd}", f".param stop_time={stop_ns:.6g}n", *stimulus_lines]
-    lines += [f'.include "{HERE / body}"', ".end"]
+    lines += [f'.include "{HERE / STAGE_BLOCKS}"', "vsupply vdd 0 {vdd}", f".param stop_time={stop_ns:.6g}n", *stimulus_lines]
+    lines += [f'.include "{HERE / body}"' for body in bodies]
+    lines += [*draw_lines(netlist), ".end"]
     return "\n".join(lines) + "\n"
+
+
+def sources(nodes, value):
+    """A bench source at a fixed value on the source side of each node."""
+    return [f"v{node} s_{node} 0 {value:.6g}" for node in nodes]
+
+
+def selects(code, vdd):
+    return [f"vsel{bit} s_sel{bit} 0 {level(vdd, SEGMENTS[code] >> bit & 1):.6g}" for bit in range(4)]
+
+
+def idle_delay_line(vdd):
+    """The delay line in power-down with every phase low, so each switch is open, and its input at the common mode."""
+    phases = [f"ld_{bank}{slot}" for bank in "ab" for slot in range(4)] + ["rd_a", "rd_b", "eq"]
+    return [f"vpd_line s_pd_line 0 {vdd:.6g}", *sources(phases, 0), f"vinp srcp 0 {COMMON_MODE}", f"vinn srcn 0 {COMMON_MODE}"]
 
 
 # delay line run
@@ -123,6 +164,7 @@ def delay_line_stimulus(vdd):
     for frame in range(frames + 1):
         steps += [(frame_start(frame), vdd), (frame_start(frame) + EQ_NS, 0.0)]
     lines.append(pwl("veq", "s_eq", "0", steps))
+    lines += ["vpd_line s_pd_line 0 0", *selects(4, vdd)]
     return lines, frame_start(frames) + READ_SETTLE_NS + EQ_NS + 1.0
 
 
@@ -177,6 +219,40 @@ def fit_delay_line(record, log_text):
     fits["capacitance"] = hold_capacitance(log_text)
     fits["share_residual"] = float(np.sqrt(np.mean(residuals)))
     return fits
+
+
+def read_instant(frame):
+    """Where the frame that loaded in this frame is read, in the frame after it."""
+    return frame_start(frame + 1) + EQ_NS + READ_SETTLE_NS
+
+
+def fit_memory(record):
+    """Each lane's share of the previous frame's output that its next frame carries.
+
+    The zero frames of one bank differ only in the frame read before each, so within that group a lane's
+    output less its mean is the memory times what the frame before read, less its own mean.
+    """
+    time_ns = record["time"] * 1e9
+    zero = [frame for frame in range(1, HOLD_PATTERN.shape[0]) if not np.any(HOLD_PATTERN[frame])]
+    memory, residuals = np.zeros(len(ADDERS)), []
+    for lane, name in enumerate(ADDERS):
+        now, before = [], []
+        for bank in range(2):
+            group = [frame for frame in zero if frame % 2 == bank]
+            if len(group) < 2:
+                continue
+            read = sample(time_ns, record[name], [read_instant(frame) for frame in group])
+            previous = sample(time_ns, record[name], [read_instant(frame - 1) for frame in group])
+            now.append(read - read.mean())
+            before.append(previous - previous.mean())
+        if not now:
+            raise MeasureError("no bank loads zero twice in the delay line run")
+        now, before = np.concatenate(now), np.concatenate(before)
+        if np.ptp(before) < MEMORY_SPREAD * FULL_RANGE:
+            raise MeasureError(f"the frames before the zero frames moved {name} by only {1e3 * np.ptp(before):.2f} mV")
+        memory[lane] = np.dot(now, before) / np.dot(before, before)
+        residuals.append(now - memory[lane] * before)
+    return memory, float(np.max(np.abs(np.concatenate(residuals))))
 
 
 # matrix run
@@ -260,7 +336,7 @@ def fit_matrix(record):
 # weight run
 
 def weight_states(small, full):
-    """Code 0 at zero, then codes 1 to 4 each at zero, +-small and +-full of Re X(1), and code 4 at zero again."""
+    """Code 0 at zero, then codes 1 to 4 each with the lines at zero, +-small and +-full, and code 4 at zero again."""
     states = [(0, 0.0)]
     for code in range(1, 5):
         states += [(code, value) for value in (0.0, small, -small, full, -full)]
@@ -268,18 +344,15 @@ def weight_states(small, full):
     return states
 
 
-def weight_stimulus(states, common_mode, vdd):
-    lines = []
-    for side, sign in (("p", 1), ("n", -1)):
-        steps = [(0.0, common_mode)]
-        for index, (_, value) in enumerate(states):
-            steps.append((state_start(index) + EQ_NS, common_mode + sign * value / 2))
-        lines.append(pwl(f"vx1{side}", f"x1{side}_src", "0", steps))
+def weight_stimulus(states, vdd):
+    """Re X(1) from its own adder, with r0 and r2 driven apart, and the segments of each state's code."""
+    lines, stop = line_stimulus([value * WEIGHT_LINES for _, value in states])
+    lines += idle_delay_line(vdd)
     for bit in range(4):
         steps = [(0.0, level(vdd, SEGMENTS[states[0][0]] >> bit & 1))]
         steps += [(state_start(index), level(vdd, SEGMENTS[code] >> bit & 1)) for index, (code, _) in enumerate(states)]
         lines.append(pwl(f"vsel{bit}", f"s_sel{bit}", "0", steps))
-    return lines, state_start(len(states)) + 1.0
+    return lines, stop
 
 
 def fit_weight(record, states):
@@ -297,21 +370,128 @@ def fit_weight(record, states):
 
 
 def run_decks(decks, folder):
-    """One ngspice per deck, at most two at a time, each in its own folder; the log text of each."""
+    """One ngspice per deck, at most two at a time, each in its own folder; the log text and CPU seconds of each."""
     def one(item):
         name, text = item
         place = folder / name
         place.mkdir(parents=True, exist_ok=True)
         (place / "run.sp").write_text(text)
         with (place / "run.log").open("w") as log:
-            code = subprocess.run(["ngspice", "-b", "run.sp"], cwd=place, stdout=log, stderr=subprocess.STDOUT).returncode
+            process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=place, stdout=log, stderr=subprocess.STDOUT)
+            _, status, usage = os.wait4(process.pid, 0)
+            process.returncode = os.waitstatus_to_exitcode(status)
         log_text = (place / "run.log").read_text(errors="replace")
-        if code != 0 or SPICE_ERROR.search(log_text):
+        if process.returncode != 0 or SPICE_ERROR.search(log_text):
             raise MeasureError(f"ngspice failed in the {name} run; see {place / 'run.log'}")
-        return log_text
+        return log_text, usage.ru_utime + usage.ru_stime
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         return dict(zip([name for name, _ in decks], pool.map(one, decks)))
+
+
+# draw check
+
+def subcircuits(text):
+    """Element lines of every subcircuit, split into words with continuations joined, by lower-case name."""
+    found, name = {}, None
+    for line in re.sub(r"\n\+", " ", text).splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        key = words[0].lower()
+        if key == ".subckt":
+            name = words[1].lower()
+            found[name] = []
+        elif key == ".ends":
+            name = None
+        elif name is not None and not key.startswith("."):
+            found[name].append(words)
+    return found
+
+
+def instance(cells, cell, name):
+    """The nets and the subcircuit or kit device of one instance inside cell."""
+    for words in cells.get(cell, []):
+        if words[0].lower() == name:
+            for index, word in enumerate(words[1:], 1):
+                if word.lower() in cells or word.lower().startswith(KIT_PREFIX):
+                    return [net.lower() for net in words[1:index]], word.lower()
+            raise MeasureError(f"{name} in {cell} is neither a kit device nor a known subcircuit")
+    raise MeasureError(f"no instance {name} in {cell}")
+
+
+def device_path(cells, names):
+    """The path of a kit device from the stage's top level down through the named instances."""
+    cell = "ansdft4"
+    for name in names[:-1]:
+        _, cell = instance(cells, cell, name)
+    _, device = instance(cells, cell, names[-1])
+    if not device.startswith(KIT_PREFIX):
+        raise MeasureError(f"{'.'.join(names)} is not a kit device")
+    return ".".join(names) + ".m" + device
+
+
+def drawn_pair(cells):
+    """The first finger of the X(0) adder's pair on r0p in the extracted matrix."""
+    for words in cells["matrix"]:
+        nets = [net.lower() for net in words[1:5]]
+        if len(words) > 5 and words[5].lower() == PAIR_DEVICE and nets[1] == "r0p" and \
+                any(net.startswith("xadd0_") for net in (nets[0], nets[2])):
+            return f"xmatrix.{words[0].lower()}.m{PAIR_DEVICE}"
+    raise MeasureError("the extracted matrix has no X(0) pair device on r0p")
+
+
+def draw_devices(netlist):
+    """Kit devices whose draws the model depends on, by path from the stage's top level."""
+    text = "\n".join((ROOT / level).read_text() for level in ("spice/ansdft4.spice", "spice/delay_line.spice", "spice/matrix.spice"))
+    cells = subcircuits(text) | subcircuits(Path(netlist).read_text())
+    devices = {"switch": device_path(cells, ["xdelay", "xa0", "xmnp2"])}
+    if any(words[0].lower() == "xadd0" for words in cells.get("matrix", [])):
+        devices["pair"] = device_path(cells, ["xmatrix", "xadd0", "xm1"])
+    else:
+        devices["pair"] = drawn_pair(cells)
+    devices["weight"] = device_path(cells, ["xweight", "xm1001"])
+    devices["follower"] = device_path(cells, ["xfw", "xm1"])
+    return devices
+
+
+def draw_lines(netlist, prefix=""):
+    """A .control block that prints the threshold draw of each device; prefix is the path of the stage, such as xdut."""
+    lines = [".control"]
+    for label, path in draw_devices(netlist).items():
+        lines += [f"let draw_{label} = @m.{prefix}{path}[delvto]", f"print draw_{label}"]
+    return lines + [".endc"]
+
+
+def draw_values(log_text):
+    values = {}
+    for label, text in DRAW.findall(log_text):
+        try:
+            values[label] = float(text)
+        except ValueError:
+            raise MeasureError(f"draw_{label} printed {text!r}") from None
+        if not np.isfinite(values[label]):
+            raise MeasureError(f"draw_{label} printed {text!r}")
+    return values
+
+
+def same_draws(logs, labels=DRAW_LABELS):
+    """The draws of every deck's log, which must all print each device with the same value."""
+    if not logs:
+        raise MeasureError("no deck to compare draws across")
+    found = {}
+    for deck, text in logs.items():
+        values = draw_values(text)
+        missing = [label for label in labels if label not in values]
+        if missing:
+            raise MeasureError(f"the {deck} deck printed no draw of {', '.join(missing)}")
+        for label in labels:
+            found.setdefault(label, {})[deck] = values[label]
+    for label, printed in found.items():
+        if len(set(printed.values())) > 1:
+            listed = ", ".join(f"{deck} {value:.10g}" for deck, value in printed.items())
+            raise MeasureError(f"the decks drew different values for {label}: {listed}")
+    return {label: next(iter(printed.values())) for label, printed in found.items()}
 
 
 def temperature_kelvin():
@@ -328,21 +508,24 @@ def fit(folder):
     if not vdd > 0:
         raise MeasureError("SIGNOFF_VDD is not set")
 
-    # delay line and matrix side by side, then the weight unit at the matrix's Re X(1) levels
+    # the three runs, two at a time
     hold_lines, hold_stop = delay_line_stimulus(vdd)
     matrix_lines, matrix_stop = line_stimulus([value for _, value in matrix_states()])
-    logs = run_decks([
-        ("delay_line", deck_text("ansdft4 model block run: delay line", "delay_line_run.spice", hold_lines, hold_stop)),
-        ("matrix", deck_text("ansdft4 model block run: matrix lanes", "matrix_run.spice", matrix_lines, matrix_stop)),
+    matrix_lines += idle_delay_line(vdd) + selects(4, vdd)
+    states = weight_states(LINE_SMALL, LINE_FULL)
+    weight_lines, weight_stop = weight_stimulus(states, vdd)
+    runs = run_decks([
+        ("delay_line", deck_text("ansdft4 model block run: delay line", ["delay_line_run.spice"], hold_lines, hold_stop)),
+        ("matrix", deck_text("ansdft4 model block run: matrix lanes", [LINE_SOURCES, "matrix_run.spice"], matrix_lines, matrix_stop)),
+        ("weight", deck_text("ansdft4 model block run: weight unit", [LINE_SOURCES, "weight_run.spice"], weight_lines, weight_stop)),
     ], folder)
-    hold = fit_delay_line(read_columns(folder / "delay_line" / "delay_line.txt", HOLD_COLUMNS), logs["delay_line"])
-    lanes = fit_matrix(read_columns(folder / "matrix" / "lanes.txt", LANE_COLUMNS))
+    logs = {name: log_text for name, (log_text, _) in runs.items()}
+    draws = same_draws(logs)
 
-    x1_gain = lanes["lane_gain"][1, 0] - lanes["lane_gain"][1, 2]
-    states = weight_states(x1_gain * LINE_SMALL, x1_gain * LINE_FULL)
-    weight_lines, weight_stop = weight_stimulus(states, lanes["common_mode"], vdd)
-    run_decks([("weight", deck_text("ansdft4 model block run: weight unit", "weight_run.spice", weight_lines, weight_stop))],
-              folder)
+    record = read_columns(folder / "delay_line" / "delay_line.txt", HOLD_COLUMNS)
+    hold = fit_delay_line(record, logs["delay_line"])
+    memory, memory_residual = fit_memory(record)
+    lanes = fit_matrix(read_columns(folder / "matrix" / "lanes.txt", LANE_COLUMNS))
     weight = fit_weight(read_columns(folder / "weight" / "weight.txt", WEIGHT_COLUMNS), states)
 
     return Parameters(
@@ -352,4 +535,5 @@ def fit(folder):
         lane_gain=lanes["lane_gain"], lane_square=lanes["lane_square"], lane_cube=lanes["lane_cube"],
         lane_offset=lanes["lane_offset"], follower=np.vstack([lanes["follower"], weight["follower"]]),
         weight=weight["weight"], temperature=temperature_kelvin(), superposition=lanes["superposition"],
-        share_residual=hold["share_residual"])
+        share_residual=hold["share_residual"], memory=memory, memory_residual=memory_residual,
+        draws=draws, run_seconds={name: seconds for name, (_, seconds) in runs.items()})

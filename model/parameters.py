@@ -21,7 +21,7 @@ CODES = 5
 @dataclass
 class Parameters:
     """Cells are indexed [bank, slot] with bank 0 for A, the read-line shares [bank, line, hold], lanes [adder, line],
-    and polynomials lowest order first."""
+    and polynomials lowest order first. memory is each adder's share of its previous frame's output."""
 
     hold_gain: np.ndarray
     hold_offset: np.ndarray
@@ -39,6 +39,10 @@ class Parameters:
     temperature: float
     superposition: float = field(default=0.0)
     share_residual: float = field(default=0.0)
+    memory: np.ndarray = field(default_factory=lambda: np.zeros(4))
+    memory_residual: float = field(default=0.0)
+    draws: dict = field(default_factory=dict)
+    run_seconds: dict = field(default_factory=dict)
 
     def own_share(self):
         """Each read line's share of its own hold, [bank, line]."""

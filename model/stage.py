@@ -64,8 +64,9 @@ def frames(parameters, slots, codes, noise=False, seed=0, first_bank=0):
     if noise:
         line += rng.standard_normal(line.shape) * line_sigma(p)[bank]
 
-    # adders, each lane compressing its own line
+    # adders, each lane compressing its own line and carrying a share of the frame before
     adders = p.lane_offset + line @ p.lane_gain.T + line ** 2 @ p.lane_square.T + line ** 3 @ p.lane_cube.T
+    adders[1:] += p.memory * (adders[:-1] - p.lane_offset)
 
     # W from the Re X(1) adder at each frame's code, then the five followers
     weighted = polynomial(p.weight[np.minimum(codes, CODES - 1)], adders[:, 1])

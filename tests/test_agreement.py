@@ -8,6 +8,7 @@ from ansdft4 import stage, stimulus
 from ansdft4.measure import MeasureError, ideal_outputs
 from ansdft4.record import run_post
 from model import agreement, parameters
+from test_model import CELLS, FLAT_MATRIX
 from test_stage import GAIN, LEAK, VDD, synthetic_record
 
 
@@ -137,7 +138,7 @@ def test_valid_low_in_the_tone_fails(tmp_path):
 def bench(tmp_path, monkeypatch):
     """The bench's environment, with an ngspice on the path that prints what the test asks and writes nothing."""
     (tmp_path / "header.spice").write_text("* corner\n")
-    (tmp_path / "cells.spice").write_text("* cells\n")
+    (tmp_path / "cells.spice").write_text(CELLS + FLAT_MATRIX)
     tools = tmp_path / "tools"
     tools.mkdir()
     environment = {"SIGNOFF_DIR": tmp_path / "run", "SIGNOFF_HEADER": tmp_path / "header.spice",
@@ -148,7 +149,7 @@ def bench(tmp_path, monkeypatch):
 
     def fake(text, code=0):
         script = tools / "ngspice"
-        script.write_text(f"#!/bin/sh\necho '{text}'\nexit {code}\n")
+        script.write_text(f"#!/bin/sh\nprintf '%b\\n' '{text}'\nexit {code}\n")
         script.chmod(0o755)
     return fake
 
@@ -156,7 +157,8 @@ def bench(tmp_path, monkeypatch):
 @pytest.mark.parametrize("text, code, words", [
     ("Error: unknown subckt: matrix", 0, "ngspice failed"),
     ("run simulation(s) aborted", 0, "ngspice failed"),
-    ("Note: no errors", 0, "missing"),
+    ("Note: no errors", 0, "printed no draw"),
+    ("draw_switch = 1e-3\\ndraw_pair = 2e-3\\ndraw_weight = 3e-3\\ndraw_follower = 4e-3", 0, "missing"),
     ("", 1, "ngspice failed"),
 ])
 def test_bench_without_records_fails_without_figure(bench, capsys, text, code, words):

@@ -200,3 +200,149 @@ def test_read_line_coupling_leaks_into_x0_and_x2_alike():
     assert values[0] == pytest.approx(2 * coupling * SHARE * stimulus.FULL_RANGE, rel=1e-9)
     assert isolation.tone_isolation_db(parameters, 1, count=4, noise=False) == pytest.approx(20 * math.log10(1 / (2 * coupling)), abs=1e-6)
 
+
+
+def test_memory_carries_a_share_of_the_frame_before():
+    parameters = ideal(line_ratio=RATIO)
+    parameters.memory = np.array([0.01, -0.002, 0.0, 0.0])
+    slots = np.concatenate([np.ones(4), np.zeros(4), -np.ones(4)])
+    outputs = frames(parameters, slots, 4)
+    plain = frames(ideal(line_ratio=RATIO), slots, 4)
+    assert outputs[0] == pytest.approx(plain[0], abs=1e-15)
+    assert outputs[1, 0] == pytest.approx(0.01 * plain[0, 0], rel=1e-12)
+    assert outputs[2, 0] == pytest.approx(plain[2, 0], rel=1e-12)
+    assert outputs[2, 3] == pytest.approx(plain[2, 3], abs=1e-15)
+
+    # re x(1) carries its own share, and W follows it
+    slots = np.array([1, 0, -1, 0, 0, 0, 0, 0], dtype=float)
+    outputs, plain = frames(parameters, slots, 4), frames(ideal(line_ratio=RATIO), slots, 4)
+    assert outputs[1, 1] == pytest.approx(-0.002 * plain[0, 1], rel=1e-12)
+    assert outputs[1, 4] == pytest.approx(outputs[1, 1], rel=1e-12)
+
+
+def test_memory_is_a_gain_on_a_steady_tone():
+    parameters = ideal(line_ratio=RATIO)
+    parameters.lane_gain[0, 1] *= 1.01
+    plain = isolation.tone_isolation_db(parameters, 1, count=4, noise=False)
+    parameters.memory = np.full(4, 0.003)
+    assert isolation.tone_isolation_db(parameters, 1, count=4, noise=False) == pytest.approx(plain, abs=1e-6)
+
+
+def memory_record(memory, offset=(2e-3, -1e-3, 0.5e-3, 1e-3), gain=0.6):
+    """Adder outputs of the delay-line run at each read: a gain on the lane's ideal sum of what the frame
+    loaded, the lane's offset, and a share of what the frame before read."""
+    pattern = blocks.HOLD_PATTERN
+    lanes = stimulus.FULL_RANGE * pattern @ IDEAL_LANES.T
+    outputs = np.zeros_like(lanes)
+    previous = np.zeros(4)
+    for frame in range(pattern.shape[0]):
+        outputs[frame] = gain * lanes[frame] + np.asarray(memory) * previous
+        previous = outputs[frame]
+    outputs += np.asarray(offset)
+    time_ns = np.array([0.0] + [blocks.read_instant(frame) for frame in range(pattern.shape[0])] + [blocks.read_instant(pattern.shape[0])])
+    record = {"time": 1e-9 * time_ns}
+    for lane, name in enumerate(blocks.ADDERS):
+        record[name] = np.concatenate([[offset[lane]], outputs[:, lane], [outputs[-1, lane]]])
+    return record
+
+
+def test_memory_fit_recovers_each_lane():
+    memory = np.array([1e-3, -4e-4, 2e-4, 0.0])
+    fitted, residual = blocks.fit_memory(memory_record(memory))
+    assert fitted == pytest.approx(memory, abs=1e-9)
+    assert residual < 1e-9
+
+
+def test_memory_fit_needs_frames_before_that_differ():
+    record = memory_record(np.full(4, 1e-3), gain=0.0)
+    with pytest.raises(MeasureError, match="moved"):
+        blocks.fit_memory(record)
+
+
+def draw_log(values):
+    return "Circuit: block run\n" + "".join(f"draw_{label} = {value}\n" for label, value in values.items())
+
+
+DRAWS = {"switch": "1.2345678901e-03", "pair": "-2.100000000e-04", "weight": "4.4e-04", "follower": "-9.87654321e-05"}
+
+
+def test_equal_draws_pass():
+    found = blocks.same_draws({"delay_line": draw_log(DRAWS), "matrix": draw_log(DRAWS), "stage": draw_log(DRAWS)})
+    assert found == {label: float(value) for label, value in DRAWS.items()}
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_unequal_draws_fail_in_either_order(order):
+    other = DRAWS | {"pair": "-2.100000001e-04"}
+    logs = [draw_log(DRAWS), draw_log(other)][::1 - 2 * order]
+    with pytest.raises(MeasureError, match="pair"):
+        blocks.same_draws({"delay_line": logs[0], "weight": logs[1]})
+
+
+@pytest.mark.parametrize("text", ["", draw_log({label: DRAWS[label] for label in ("switch", "pair", "weight")}),
+                                  draw_log(DRAWS | {"weight": "nan"}), draw_log(DRAWS | {"weight": "4.4e-0x4"})])
+def test_missing_or_garbled_draw_fails(text):
+    with pytest.raises(MeasureError):
+        blocks.same_draws({"delay_line": draw_log(DRAWS), "matrix": text})
+
+
+def test_no_deck_fails():
+    with pytest.raises(MeasureError):
+        blocks.same_draws({})
+
+
+CELLS = """
+.subckt sample_cell inp inn outp outn ld ldb rd rdb vdd vss
+XMNp1 holdp ld inp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=40 nf=4 ad='int((nf+1)/2) * W/nf * 0.29'
+XMNp2 outp rd holdp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=40
+.ends
+.subckt weight_unit ib inp inn sel0 sel1 sel2 sel3 outp outn vdd vss
+XM1001 outn g0p u0p vss sky130_fd_pr__nfet_01v8_lvt L=1 W=5
+.ends
+.subckt follower ib inp inn outp outn vdd vss
+XM1 vdd inp outp vss sky130_fd_pr__nfet_01v8 L=0.5 W=20
+.ends
+"""
+
+FLAT_MATRIX = """
+.subckt matrix ib0 ib1 ib2 ib3 vcm r0p r0n r1p r1n r2p r2n r3p r3n x0p x0n x1rp x1rn x1ip x1in x2p x2n vdd vss
+X0 xadd1_s0p r0p xadd1_d0p vss sky130_fd_pr__nfet_01v8_lvt ad=2.9 pd=20.58 as=1.45 ps=10.29 w=10 l=0.75
+X3 xadd0_s2p r2p xadd0_d2p vss sky130_fd_pr__nfet_01v8_lvt ad=2.9 pd=20.58 as=1.45 ps=10.29 w=10 l=0.75
+X45 xadd0_s0p r0p xadd0_d0p vss sky130_fd_pr__nfet_01v8_lvt ad=1.45 pd=10.29 as=1.45 ps=10.29 w=10 l=0.75
+X108 xadd0_s0p r0p xadd0_d0p vss sky130_fd_pr__nfet_01v8_lvt ad=1.45 pd=10.29 as=1.45 ps=10.29 w=10 l=0.75
+.ends
+"""
+
+ADDER = """
+.subckt matrix ib0 ib1 ib2 ib3 vcm r0p r0n r1p r1n r2p r2n r3p r3n x0p x0n x1rp x1rn x1ip x1in x2p x2n vdd vss
+xadd0 ib0 r0p r0n r1p r1n r2p r2n r3p r3n x0p x0n vdd vss adder
+.ends
+.subckt adder ib in0p in0n in1p in1n in2p in2n in3p in3n outp outn vdd vss
+XM0 ib ib vss vss sky130_fd_pr__nfet_01v8 L=3 W=4.67
+XM1 d0p in0p s0p vss sky130_fd_pr__nfet_01v8_lvt L=0.75 W=80 nf=8
+.ends
+"""
+
+
+@pytest.mark.parametrize("matrix, pair", [(FLAT_MATRIX, "xmatrix.x45.msky130_fd_pr__nfet_01v8_lvt"),
+                                          (ADDER, "xmatrix.xadd0.xm1.msky130_fd_pr__nfet_01v8_lvt")])
+def test_draw_devices_follow_the_netlist(tmp_path, matrix, pair):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(CELLS + matrix)
+    assert blocks.draw_devices(netlist) == {
+        "switch": "xdelay.xa0.xmnp2.msky130_fd_pr__nfet_01v8_lvt", "pair": pair,
+        "weight": "xweight.xm1001.msky130_fd_pr__nfet_01v8_lvt", "follower": "xfw.xm1.msky130_fd_pr__nfet_01v8"}
+    lines = blocks.draw_lines(netlist, prefix="xdut.")
+    assert lines[0] == ".control" and lines[-1] == ".endc"
+    assert f"let draw_pair = @m.xdut.{pair}[delvto]" in lines
+    assert "print draw_follower" in lines
+
+
+def test_draw_devices_missing_from_the_netlist_fail(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(CELLS.replace("XM1001", "XM1009") + FLAT_MATRIX)
+    with pytest.raises(MeasureError, match="xm1001"):
+        blocks.draw_devices(netlist)
+    netlist.write_text(CELLS + FLAT_MATRIX.replace("xadd0_", "xadd2_"))
+    with pytest.raises(MeasureError, match="X\\(0\\)"):
+        blocks.draw_devices(netlist)
