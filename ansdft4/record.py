@@ -1,6 +1,7 @@
 """Read the columns that an ngspice deck wrote with wrdata (wr_singlescale, wr_vecnames)."""
 
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -46,3 +47,11 @@ def run_post(main, name):
     except MeasureError as error:
         print(f"{name}: {error}", file=sys.stderr)
         return 1
+
+
+def run_command(main, name):
+    """Run a command bench's main as run_post does, then print the processor time of the simulations it started."""
+    code = run_post(main, name)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_minutes = {(usage.ru_utime + usage.ru_stime) / 60:.2f}")
+    return code

@@ -15,14 +15,22 @@ import numpy as np
 
 from . import stimulus
 from .measure import OUTPUTS, MeasureError, frame_error_pct, ideal_outputs, isolation_db, rising_edges, sample, wake_ns
-from .record import read_columns, run_folder, run_post
+from .record import read_columns, run_command, run_folder
 
 ROOT = Path(__file__).resolve().parent.parent
-LEVELS = ("spice/ansdft4.spice", "spice/delay_line.spice", "spice/matrix.spice", "build/sequencer.spice")
+LEVELS = ("spice/ansdft4.spice", "spice/delay_line.spice", "spice/matrix.spice")
 STANDARD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+LOGIC_FORMS = ("cosim", "cells")
 COLUMNS = ["time", *OUTPUTS, "valid", "frame", "supply"]
-SPICE_ERROR = re.compile(r"(?im)^\s*(error|fatal)\b(?!\s*=)|timestep too small|simulation\(s\) aborted|"
-                         r"unable to open|could not find|undefined parameter|too (few|many) parameters")
+SPICE_ERROR = re.compile(r"(?im)^\s*(error|fatal)\b(?!\s*=)(?!: time reversal \()|timestep too small|"
+                         r"simulation\(s\) aborted|unable to open|could not find|undefined parameter|"
+                         r"too (few|many) parameters|impossible delay|in the past")
+
+# The Icarus shim reports a time reversal when ngspice abandons a step that the logic had already run past.
+# The logic then waits for ngspice to catch up, so an input edge inside that interval would reach it late.
+# No logic input may change within REVERSAL_MARGIN_NS of an interval.
+REVERSAL = re.compile(r"(?m)^Error: time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)\) in Icarus Shim VPI!\s*$")
+REVERSAL_MARGIN_NS = 0.1
 
 SAMPLE_DELAY_NS = 35.0
 SETTLED_FRAMES = 4
@@ -30,25 +38,98 @@ SETTLED_AGREEMENT = 0.0005
 TONE_FRAMES_USED = 2
 FULL_RANGE_X0 = 2 * stimulus.FULL_RANGE
 
+# Tolerances of each part's deck: the options and step bound it starts with, then the options from each
+# time on. Each was shown by a tenfold tighter rerun (design notes, Stage tolerances).
+TOLERANCES = {
+    "function": ("reltol=1e-5", "0.05n", ()),
+    "ramp": ("reltol=1e-5", "0.05n", ()),
+    "tone": ("reltol=1e-5", "0.05n", ()),
+    "agreement": ("reltol=1e-5", "0.05n", ()),
+}
+
+RECORD = """let x0 = v(x0p) - v(x0n)
+let x1r = v(x1rp) - v(x1rn)
+let x1i = v(x1ip) - v(x1in)
+let x2 = v(x2p) - v(x2n)
+let w = v(wp) - v(wn)
+let valid = v(valid)
+let frame = v(xdut.eq)
+let supply = i(vsupply)
+set wr_singlescale
+set wr_vecnames
+wrdata stage.txt x0 x1r x1i x2 w valid frame supply"""
+
+
+def control_lines(switches):
+    """The run, stopped at each switch time to take the new options, then the record.
+
+    ngspice names the frame-start vector frame, because a vector named eq turns wrdata's list into a comparison."""
+    lines = [".control"]
+    for index, (time_ns, options) in enumerate(switches):
+        lines += [f"stop when time > {time_ns:g}n", "resume" if index else "run", f"option {options}", "delete all"]
+    lines += ["resume" if switches else "run", *RECORD.splitlines(), ".endc"]
+    return lines
+
 
 def has_drawn_matrix(netlist):
     """A drawn matrix comes with the cells, as its extraction."""
     return re.search(r"(?im)^\.subckt\s+matrix\s", Path(netlist).read_text()) is not None
 
 
-def deck_text(part, header, netlist):
-    """One part's deck: the corner, the cells as signoff gives them, the levels above, the bench and the part's stimulus."""
+def logic_lines(form):
+    """The sequencer as the kit's cells, or co-simulated in Icarus with the corner's cell delays."""
+    if form == "cells":
+        return [f'.include "{ROOT / "build/sequencer.spice"}"',
+                f'.include "{Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / STANDARD_CELLS}"']
+    if form == "cosim":
+        from .logic import sequencer_lines
+        return sequencer_lines(os.environ.get("SIGNOFF_PROCESS", ""), float(os.environ.get("SIGNOFF_VDD", "nan")))
+    raise MeasureError(f"no logic form {form!r}")
+
+
+def deck_text(part, header, netlist, logic="cosim", tolerances=None, extra=()):
+    """One part's deck: the corner, the cells as signoff gives them, the levels above, the bench, the part's
+    stimulus, its tolerances and run, and any extra lines (a second control block, say)."""
+    options, bound, switches = tolerances or TOLERANCES[part]
     lines = [f"ansdft4 stage testbench, {part} part", f'.include "{header}"', f'.include "{netlist}"']
 
     drawn = has_drawn_matrix(netlist)
     lines += [f'.include "{ROOT / level}"' for level in LEVELS if not (drawn and level.endswith("matrix.spice"))]
-    lines.append(f'.include "{Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / STANDARD_CELLS}"')
-    lines += [f'.include "{ROOT / "benches/stage_bench.spice"}"', f'.include "{ROOT / stimulus.stimulus_path(part)}"', ".end"]
+    lines += logic_lines(logic)
+    lines += [f'.include "{ROOT / "benches/stage_bench.spice"}"', f'.include "{ROOT / stimulus.stimulus_path(part)}"']
+    lines += [f".option klu trtol=100 {options}", f".tran 1n {{stop_ns*1n}} 0{f' {bound}' if bound else ''}"]
+    lines += [*control_lines(switches), *extra, ".end"]
     return "\n".join(lines) + "\n"
 
 
-def simulate(parts, folder):
-    """Run every part's deck in its own folder, one ngspice each, side by side."""
+def reversals(text):
+    """Intervals in ns, earliest first, over which the co-simulated logic ran ahead of an abandoned step."""
+    return [(1e9 * float(to), 1e9 * float(start)) for start, to in REVERSAL.findall(text)]
+
+
+def input_edges_ns(part):
+    """Times at which a logic input crosses half the supply: every clock edge, the release and each code change."""
+    slots, sections = stimulus.build(part)
+    stop = stimulus.slot_start_ns(len(slots))
+    clock = np.arange(stimulus.SLOT_NS, stop + stimulus.SLOT_NS, stimulus.SLOT_NS / 2)
+    return np.sort(np.concatenate([clock, [stimulus.RELEASE_NS], stimulus.code_changes_ns(part)]))
+
+
+def check_reversals(intervals, edges):
+    """Fail if an input edge lies within REVERSAL_MARGIN_NS of an interval the logic had already run past."""
+    edges = np.asarray(edges, float)
+    for begin, end in intervals:
+        if end < begin:
+            raise MeasureError(f"a time reversal from {end:.4f} to {begin:.4f} ns runs backwards")
+        near = edges[(edges >= begin - REVERSAL_MARGIN_NS) & (edges <= end + REVERSAL_MARGIN_NS)]
+        if near.size:
+            raise MeasureError(f"the logic ran ahead from {begin:.4f} to {end:.4f} ns, over an input edge at {near[0]:.2f} ns")
+    return max((end - begin for begin, end in intervals), default=0.0)
+
+
+def simulate(parts, folder, logic="cosim", extra=()):
+    """Run every part's deck in its own folder, one ngspice each, side by side; the longest interval in ns
+    that the co-simulated logic ran ahead of ngspice."""
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise MeasureError("SIGNOFF_HEADER or SIGNOFF_NETLIST is not set")
@@ -56,18 +137,21 @@ def simulate(parts, folder):
     for part in parts:
         place = folder / part
         place.mkdir(parents=True, exist_ok=True)
-        (place / "run.sp").write_text(deck_text(part, header, netlist))
+        (place / "run.sp").write_text(deck_text(part, header, netlist, logic, extra=extra))
         with (place / "run.log").open("w") as log:
             runs[part] = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=place, stdout=log,
                                           stderr=subprocess.STDOUT)
-    failed = []
+    failed, ahead = [], 0.0
     for part, process in runs.items():
         code = process.wait()
         text = (folder / part / "run.log").read_text(errors="replace")
         if code != 0 or SPICE_ERROR.search(text):
             failed.append(part)
+        else:
+            ahead = max(ahead, check_reversals(reversals(text), input_edges_ns(part)))
     if failed:
         raise MeasureError(f"ngspice failed in the {', '.join(failed)} part; see its run.log")
+    return ahead
 
 
 def frames_of(record, vdd):
@@ -164,22 +248,61 @@ def alternating_difference_pct(part, settled, gain):
     return 100 * memory[worst] / FULL_RANGE_X0
 
 
+def memory_pct(part):
+    """Share of the previous frame carried into the next: each output fitted as v = a I + b I' + c over the
+    last lead frames and the alternating blocks, with I the ideal transform of the frame and I' that of the
+    frame before, and the median of b / a over the outputs.
+
+    The pattern cannot tell a lane's own memory from leakage of the other lanes of the same frame, so the
+    median keeps one leaking lane from reading as memory."""
+    alternating = part.section("alternating")
+    frames = np.flatnonzero((part.first_slot >= alternating.first - 4 * SETTLED_FRAMES)
+                            & (part.first_slot + 4 <= alternating.last) & part.valid)
+    frames = frames[frames > 0]
+    if frames.size < 8:
+        raise MeasureError("too few valid frames around the alternating blocks")
+    memory = []
+    for index in range(len(OUTPUTS)):
+        terms = np.column_stack([part.ideal[frames, index], part.ideal[frames - 1, index], np.ones(frames.size)])
+        if np.linalg.matrix_rank(terms) < 3 or np.ptp(part.ideal[frames, index]) == 0:
+            continue
+        (now, before, _), *_ = np.linalg.lstsq(terms, part.values[frames, index], rcond=None)
+        memory.append(before / now)
+    if not memory:
+        raise MeasureError("no output separates the frame from the one before it")
+    return 100 * float(np.median(memory))
+
+
+def tone_frames(part):
+    """The frames of each tone phase that isolation reads: the last whole frames of the phase, after the
+    first whole frame that follows a change of phase is dropped. Every one of them must be valid."""
+    frames = {}
+    for phase in stimulus.TONE_PHASES:
+        name = f"tone{phase}"
+        whole = part.whole_frames(name)
+        if part.sections.index(part.section(name)) > 0:
+            whole = whole[1:]
+        if whole.size < TONE_FRAMES_USED:
+            raise MeasureError(f"fewer than {TONE_FRAMES_USED} whole frames at tone phase {phase} after the first is dropped")
+        frames[phase] = whole[-TONE_FRAMES_USED:]
+        if not np.all(part.valid[frames[phase]]):
+            raise MeasureError(f"valid is low in a tone frame at phase {phase} of the {part.name} part")
+    return frames
+
+
 def tone_isolation_db(part):
     tone = {name: {} for name in OUTPUTS}
-    for phase in stimulus.TONE_PHASES:
-        frames = part.whole_frames(f"tone{phase}")[-TONE_FRAMES_USED:]
-        if frames.size < TONE_FRAMES_USED:
-            raise MeasureError(f"fewer than {TONE_FRAMES_USED} whole frames at tone phase {phase}")
+    for phase, frames in tone_frames(part).items():
         for index, name in enumerate(OUTPUTS):
             tone[name][phase] = part.values[frames, index].mean()
     return isolation_db(tone)
 
 
 def tone_power_mw(part, vdd):
+    """Mean supply power from the first tone frame read to the last."""
+    read = np.concatenate(list(tone_frames(part).values()))
     time_ns = part.record["time"] * 1e9
-    begin = stimulus.slot_start_ns(part.section("tone0").first)
-    end = stimulus.slot_start_ns(part.section("tone270").last)
-    window = (time_ns >= begin) & (time_ns <= end)
+    window = (time_ns >= part.edges[read.min()]) & (time_ns <= part.instants[read.max()])
     current = np.trapezoid(part.record["supply"][window], time_ns[window]) / (time_ns[window][-1] - time_ns[window][0])
     return -current * vdd * 1e3
 
@@ -194,7 +317,7 @@ def measure(names, folder, vdd):
     if not parts:
         return figures
 
-    settled = {name: part.settled(stimulus.RELEASE_NS) for name, part in parts.items()}
+    settled = {name: part.settled(stimulus.RELEASE_NS) for name, part in parts.items() if part.sections[0].name == "lead"}
     if "function" in parts:
         _, wake_time, first_valid = settled["function"]
         figures |= {"wake_ns": wake_time, "valid_ns": first_valid, "valid_spare_ns": first_valid - wake_time}
@@ -211,8 +334,11 @@ def measure(names, folder, vdd):
         random = np.intersect1d(valid["function"], function.whole_frames("random"))
         figures["random_codes"] = "".join(str(code) for code in function.codes[random])
         figures["alternating_difference_pct"] = alternating_difference_pct(function, settled["function"][0], gain)
-        figures["isolation_db"] = tone_isolation_db(function)
-        figures["power_mw"] = tone_power_mw(function, vdd)
+        figures["memory_pct"] = memory_pct(function)
+    if stimulus.TONE_PART in parts:
+        tone = parts[stimulus.TONE_PART]
+        figures["isolation_db"] = tone_isolation_db(tone)
+        figures["power_mw"] = tone_power_mw(tone, vdd)
 
     for part in parts.values():
         part.write_frames(folder, gain)
@@ -236,15 +362,22 @@ def parts_at(words, corner):
 
 
 def main(argv):
+    logic = "cosim"
+    if "--logic" in argv:
+        at = argv.index("--logic")
+        logic = argv[at + 1] if at + 1 < len(argv) else ""
+        argv = argv[:at] + argv[at + 2:]
+    if logic not in LOGIC_FORMS:
+        raise MeasureError(f"--logic takes one of {', '.join(LOGIC_FORMS)}")
     names = parts_at(argv or list(stimulus.PARTS), os.environ.get("SIGNOFF_CORNER", ""))
     folder = run_folder()
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
     if not vdd > 0:
         raise MeasureError("SIGNOFF_VDD is not set")
-    simulate(names, folder)
-    report(measure(names, folder, vdd))
+    ahead = simulate(names, folder, logic)
+    report(measure(names, folder, vdd) | {"logic_ahead_ns": ahead})
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(run_post(lambda: main(sys.argv[1:]), "stage"))
+    sys.exit(run_command(lambda: main(sys.argv[1:]), "stage"))

@@ -21,20 +21,23 @@ RANDOM_SEED = 20261219
 # constant frame with X0, X1r, X1i and X2 all at 0.45 of full range
 WAKE_PATTERN = (0.9, -0.45, 0.0, 0.45)
 LEAD_NS = 900.0
+TONE_LEAD_NS = 900.0
 RAMP_NS = 1000.0
 RAMP_WAKE_NS = 1800.0
 ALTERNATING_BLOCKS = 3
 RANDOM_FRAMES = 9
 TONE_PHASES = (0, 180, 90, 270)
-TONE_FRAMES = 3
+TONE_FRAMES = 4
 TWO_TONE_FRAMES = 6
 TWO_TONE_MHZ = (25.0, 10.0)
 TAIL_SLOTS = 8
 WAKE_CODE = 4
 
-# the function part holds the wake-up lead, the reloads, every code and the tone, and the ramp part
-# powers up with pd low beside it at ss_cold
-PARTS = ("function",)
+# The function part holds the wake-up lead, the reloads, every code and two half-scale tones; the tone part
+# runs the 25 MHz tone from its release, so its first phase doubles as its lead. The ramp part powers up with
+# pd low at ss_cold.
+PARTS = ("function", "tone")
+TONE_PART = "tone"
 RAMP_PART = "ramp"
 AGREEMENT_PART = "agreement"
 
@@ -53,14 +56,21 @@ def _constant_slots(duration_ns):
     return [WAKE_PATTERN[k % FRAME_SLOTS] for k in range(count)]
 
 
+def _tone(phase, frames):
+    return [round(math.cos(math.pi * k / 2 + math.radians(phase)), 12) for k in range(frames * FRAME_SLOTS)]
+
+
 def build(part):
     """Slot values (fractions of full range) of one part, and its sections."""
     if part == RAMP_PART:
         slots = _constant_slots(RAMP_WAKE_NS)
         sections = [Section("wake", 0, len(slots))]
-    elif part in (*PARTS, AGREEMENT_PART):
+    elif part in ("function", AGREEMENT_PART):
         slots = _constant_slots(RELEASE_NS + LEAD_NS)
         sections = [Section("lead", 0, len(slots))]
+    elif part == TONE_PART:
+        slots = _tone(TONE_PHASES[0], int((RELEASE_NS + TONE_LEAD_NS) / SLOT_NS) // FRAME_SLOTS)
+        sections = [Section(f"tone{TONE_PHASES[0]}", 0, len(slots))]
     else:
         raise ValueError(f"no stage part {part!r}")
 
@@ -77,13 +87,19 @@ def build(part):
         slots += list(np.round(rng.uniform(-1, 1, RANDOM_FRAMES * FRAME_SLOTS), 4))
         sections.append(Section("random", start, len(slots)))
 
-    if part in ("function", AGREEMENT_PART):
-        for phase in TONE_PHASES:
+    if part == TONE_PART:
+        for phase in TONE_PHASES[1:]:
             start = len(slots)
-            slots += [round(math.cos(math.pi * k / 2 + math.radians(phase)), 12) for k in range(TONE_FRAMES * FRAME_SLOTS)]
+            slots += _tone(phase, TONE_FRAMES)
             sections.append(Section(f"tone{phase}", start, len(slots)))
 
     if part == AGREEMENT_PART:
+        for phase in TONE_PHASES:
+            start = len(slots)
+            slots += _tone(phase, 3)
+            sections.append(Section(f"tone{phase}", start, len(slots)))
+
+    if part in ("function", AGREEMENT_PART):
         # two half-scale tones, so the peaks reach full range
         start = len(slots)
         time_us = SLOT_NS * 1e-3 * np.arange(TWO_TONE_FRAMES * FRAME_SLOTS)
@@ -110,6 +126,12 @@ def code_at(time_ns, sections):
     if 0 <= frame < 8:
         return frame
     return WAKE_CODE
+
+
+def code_changes_ns(part):
+    """Times at which the coefficient pins may change: between clock edges, once a frame."""
+    slots, _ = build(part)
+    return np.arange(SLOT_NS * 2.5, slot_start_ns(len(slots)), FRAME_SLOTS * SLOT_NS)
 
 
 def _pwl(name, plus, minus, points, level=lambda value: f"{value:.6g}"):
@@ -146,7 +168,7 @@ def spice_text(part):
 
     # codes change between clock edges, so each frame start sees one code
     end = slot_start_ns(len(slots))
-    changes = [0.0] + [t for t in np.arange(SLOT_NS * 2.5, end, FRAME_SLOTS * SLOT_NS)]
+    changes = [0.0, *code_changes_ns(part)]
     for bit in range(3):
         values = [(time, ((code_at(time + 1, sections) >> bit) & 1)) for time in changes]
         lines.append(_pwl(f"vcoef{bit}", f"coefsrc{bit}", "0", _steps(values), lambda value: "{vdd}" if value else "0"))

@@ -1,8 +1,5 @@
-* the stage testbench around the cell; each part adds its supply, pd and input stimulus
-* reltol 1e-5: at 1e-4 each held sample carries about 0.05% of Newton error, which moved the
-* constant frames apart and set bin isolation near 63 dB; trtol 100 keeps the truncation tolerance
-* near the configuration's and took a third less time than trtol 20
-.option klu trtol=100 reltol=1e-5
+* the stage testbench around the cell; each part adds its supply, pd and input stimulus, and its
+* deck the tolerances and the run
 
 * clock rising at every 10 ns, inputs change on the falling edge
 vclk clksrc 0 pulse(0 {vdd} 9.9n 0.2n 0.2n 4.8n 10n)
@@ -30,22 +27,3 @@ cwn wn 0 200f
 cvalid valid 0 200f
 
 .save v(x0p) v(x0n) v(x1rp) v(x1rn) v(x1ip) v(x1in) v(x2p) v(x2n) v(wp) v(wn) v(valid) v(xdut.eq) i(vsupply)
-* the step is bounded to 0.05 ns: each hold is still moving when its switch opens, and at ss_cold a
-* 0.1 ns bound left the constant frames 0.055% apart (0.0085% at 0.05 ns)
-.tran 1n {stop_ns*1n} 0 0.05n
-
-.control
-run
-let x0 = v(x0p) - v(x0n)
-let x1r = v(x1rp) - v(x1rn)
-let x1i = v(x1ip) - v(x1in)
-let x2 = v(x2p) - v(x2n)
-let w = v(wp) - v(wn)
-let valid = v(valid)
-let frame = v(xdut.eq)
-let supply = i(vsupply)
-set wr_singlescale
-set wr_vecnames
-wrdata stage.txt x0 x1r x1i x2 w valid frame supply
-.endc
-.end

@@ -15,12 +15,12 @@ import numpy as np
 
 from ansdft4 import stage, stimulus
 from ansdft4.measure import OUTPUTS, MeasureError, frame_error_pct
-from ansdft4.record import run_folder, run_post
+from ansdft4.record import run_command, run_folder
 
 from . import blocks
 from .stage import frames as stage_frames
 
-PART = stimulus.AGREEMENT_PART
+PART = stimulus.TONE_PART
 NOISE_SEED = 20261220
 
 
@@ -75,9 +75,7 @@ def decibels(share):
 def compare(part, quiet, noisy):
     """Figures of the transistor record against the model's outputs on the same frames, without and with noise."""
     valid = part.valid_frames()
-    needed = np.concatenate([part.whole_frames(section.name) for section in part.sections[1:]])
-    if not np.all(np.isin(needed, valid)):
-        raise MeasureError(f"valid is low in a tone frame of the {part.name} part")
+    needed = np.concatenate(list(stage.tone_frames(part).values()))
     _, gain = frame_error_pct(part.values[valid], part.ideal[valid], stage.FULL_RANGE_X0)
 
     quiet_part, noisy_part = model_part(part, quiet), model_part(part, noisy)
@@ -88,15 +86,10 @@ def compare(part, quiet, noisy):
     model_db = stage.tone_isolation_db(quiet_part)
     noise_db = stage.tone_isolation_db(noisy_part)
 
-    # differences as a share of X(0)'s full range at the outputs, with the transistors' gain, and once
-    # more after one gain fitted to the model, which leaves the compression and leakage it misses
+    # differences as a share of X(0)'s full range at the outputs, with the transistors' gain
     full_range = gain * stage.FULL_RANGE_X0
     ratio = np.sum(quiet_part.values[needed] * part.values[needed]) / np.sum(part.values[needed] ** 2)
-    tone_frames = np.concatenate([part.whole_frames(f"tone{phase}") for phase in stimulus.TONE_PHASES])
-    two_tone_frames = part.whole_frames("two_tone")
-    tone = largest_difference(part.values[tone_frames], quiet_part.values[tone_frames], full_range)
-    two_tone = largest_difference(part.values[two_tone_frames], quiet_part.values[two_tone_frames], full_range)
-    residual = largest_difference(part.values[two_tone_frames], quiet_part.values[two_tone_frames] / ratio, full_range)
+    tone = largest_difference(part.values[needed], quiet_part.values[needed], full_range)
     return {
         "agreement_db": abs(model_db - transistor_db),
         "transistor_isolation_db": transistor_db,
@@ -107,11 +100,16 @@ def compare(part, quiet, noisy):
         "model_gain_ratio": ratio,
         "tone_difference_pct": 100 * tone,
         "tone_difference_db": decibels(tone),
-        "two_tone_difference_pct": 100 * two_tone,
-        "two_tone_difference_db": decibels(two_tone),
-        "two_tone_residual_pct": 100 * residual,
-        "two_tone_residual_db": decibels(residual),
     }
+
+
+def check_draws(tone_log, block_draws):
+    """The transistor deck must draw what the block runs drew, device for device."""
+    drawn = blocks.same_draws({"transistor tone": tone_log})
+    differ = [label for label, value in block_draws.items() if drawn.get(label) != value]
+    if differ:
+        listed = ", ".join(f"{label} {drawn.get(label)!r} against {block_draws[label]!r}" for label in differ)
+        raise MeasureError(f"the transistor deck drew other values than the block runs: {listed}")
 
 
 def model_outputs(parameters, slots, codes, first_bank, noise):
@@ -147,14 +145,16 @@ def main():
     if not vdd > 0:
         raise MeasureError("SIGNOFF_VDD is not set")
 
-    # transistor deck and the model's block runs side by side
-    transistors = Background(lambda: stage.simulate([PART], folder))
+    # transistor deck and the model's block runs side by side, each printing the same devices' draws
+    draws = blocks.draw_lines(os.environ.get("SIGNOFF_NETLIST", ""), prefix="xdut.")
+    transistors = Background(lambda: stage.simulate([PART], folder, extra=draws))
     transistors.start()
     try:
         parameters = blocks.fit(folder / "model")
     finally:
         transistors.finish()
 
+    check_draws((folder / PART / "run.log").read_text(errors="replace"), parameters.draws)
     part = stage.Part(PART, folder, vdd)
     _, slots, codes, first_bank = aligned_slots(part)
     quiet = model_outputs(parameters, slots, codes, first_bank, noise=False)
@@ -166,4 +166,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(run_post(main, "agreement"))
+    sys.exit(run_command(main, "agreement"))

@@ -39,7 +39,6 @@ def test_model_equal_to_record_agrees(part):
     found = figures(part)
     assert found["transistor_isolation_db"] == pytest.approx(40.0, abs=0.05)
     assert found["agreement_db"] == pytest.approx(0.0, abs=1e-6)
-    assert found["two_tone_difference_pct"] < 1e-6
     assert found["tone_difference_pct"] < 1e-6
     assert found["gain"] == pytest.approx(GAIN, rel=0.01)
 
@@ -49,11 +48,12 @@ def test_known_leak_gives_its_difference(part):
     assert found["model_isolation_db"] == pytest.approx(60.0, abs=0.05)
     assert found["agreement_db"] == pytest.approx(20.0, abs=0.05)
 
-    # only X(0) differs, by the leak the model lacks times the largest Re X(1) of the two-tone frames
-    largest = max(abs(part.ideal[frame, 1]) for frame in part.whole_frames("two_tone"))
+    # only X(0) differs, by the leak the model lacks times the largest Re X(1) of the frames read
+    read = np.concatenate(list(stage.tone_frames(part).values()))
+    largest = max(abs(part.ideal[frame, 1]) for frame in read)
     expected = (LEAK - LEAK / 10) * largest / (2 * stimulus.FULL_RANGE)
-    assert found["two_tone_difference_pct"] == pytest.approx(100 * expected, rel=1e-3)
-    assert found["two_tone_difference_db"] == pytest.approx(20 * math.log10(expected), abs=0.01)
+    assert found["tone_difference_pct"] == pytest.approx(100 * expected, rel=1e-3)
+    assert found["tone_difference_db"] == pytest.approx(20 * math.log10(expected), abs=0.01)
 
 
 def test_gain_error_is_not_leakage(part):
@@ -62,9 +62,9 @@ def test_gain_error_is_not_leakage(part):
     found = agreement.compare(part, quiet, quiet)
     assert found["agreement_db"] == pytest.approx(0.0, abs=1e-6)
     assert found["model_gain_ratio"] == pytest.approx(1.02, rel=1e-6)
-    assert found["two_tone_residual_pct"] < 1e-6
-    largest = np.max(np.abs(part.values[part.whole_frames("two_tone")]))
-    assert found["two_tone_difference_pct"] == pytest.approx(100 * 0.02 * largest / (found["gain"] * 2 * stimulus.FULL_RANGE))
+    read = np.concatenate(list(stage.tone_frames(part).values()))
+    largest = np.max(np.abs(part.values[read]))
+    assert found["tone_difference_pct"] == pytest.approx(100 * 0.02 * largest / (found["gain"] * 2 * stimulus.FULL_RANGE))
 
 
 def test_offset_is_not_leakage(part):
@@ -83,8 +83,9 @@ def test_noise_moves_only_the_noisy_figure(part):
 
 def test_model_one_frame_late_disagrees(part):
     _, slots, codes, _ = agreement.aligned_slots(part)
-    late = np.roll(model_frames(slots, codes), 1, axis=0)
-    assert agreement.compare(part, late, late)["two_tone_difference_pct"] > 10
+    # two frames late, so the first frame read of each phase meets a frame that straddles the change
+    late = np.roll(model_frames(slots, codes), 2, axis=0)
+    assert agreement.compare(part, late, late)["tone_difference_pct"] > 10
 
 
 def test_model_frames_follow_the_record(part):
@@ -110,7 +111,7 @@ def test_model_call_gives_every_frame(part):
     noisy = agreement.model_outputs(parameters.ideal(), slots, codes, first_bank, noise=True)
     assert quiet.shape == noisy.shape == (slots.size // 4, 5)
     assert 0 < np.std(noisy - quiet) < 1e-3
-    assert agreement.model_part(part, quiet).values[part.whole_frames("two_tone")].shape[1] == 5
+    assert agreement.model_part(part, quiet).values[part.whole_frames("tone90")].shape[1] == 5
 
 
 def test_model_of_wrong_length_fails(part):
@@ -143,7 +144,7 @@ def bench(tmp_path, monkeypatch):
     tools.mkdir()
     environment = {"SIGNOFF_DIR": tmp_path / "run", "SIGNOFF_HEADER": tmp_path / "header.spice",
                    "SIGNOFF_NETLIST": tmp_path / "cells.spice", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27",
-                   "SIGNOFF_CORNER": "tt", "PATH": f"{tools}:{os.environ['PATH']}"}
+                   "SIGNOFF_CORNER": "tt", "SIGNOFF_PROCESS": "tt", "PATH": f"{tools}:{os.environ['PATH']}"}
     for name, value in environment.items():
         monkeypatch.setenv(name, str(value))
 

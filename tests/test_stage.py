@@ -121,6 +121,50 @@ def test_frame_memory_shows_in_alternating_difference(records):
 
 def test_no_memory_gives_no_alternating_difference(records):
     assert abs(measured(records)["alternating_difference_pct"]) < 0.005
+    assert abs(measured(records)["memory_pct"]) < 0.005
+
+
+@pytest.mark.parametrize("memory", [0.01, -0.003])
+def test_frame_memory_is_read_back(records, memory):
+    synthetic_record(records, "function", memory=memory)
+    assert measured(records)["memory_pct"] == pytest.approx(100 * memory, rel=0.02)
+
+
+def test_tone_frames_after_a_change_are_dropped(records):
+    # a large memory mixes the first frame after each phase change; the frames read repeat their
+    # predecessor, so the memory acts only as gain and isolation stays at the leak's 40 dB
+    synthetic_record(records, stimulus.TONE_PART, memory=0.2)
+    assert measured(records)["isolation_db"] == pytest.approx(40.0, abs=0.05)
+
+
+def test_tone_read_before_valid_fails(records):
+    synthetic_record(records, stimulus.TONE_PART, valid_frame=30)
+    with pytest.raises(stage.MeasureError, match="valid is low in a tone frame"):
+        measured(records)
+
+
+def test_deck_takes_its_part_tolerances(tmp_path):
+    drawn = tmp_path / "drawn.spice"
+    drawn.write_text(".subckt matrix ib0\n.ends\n")
+    deck = stage.deck_text("tone", "header.spice", drawn, "cells", ("reltol=1e-4", None, ()))
+    assert ".option klu trtol=100 reltol=1e-4" in deck and ".tran 1n {stop_ns*1n} 0\n" in deck
+    assert "\nrun\n" in deck and "resume" not in deck and "wrdata stage.txt" in deck
+    deck = stage.deck_text("tone", "header.spice", drawn, "cells", ("reltol=1e-5", "0.05n", ()))
+    assert ".tran 1n {stop_ns*1n} 0 0.05n" in deck
+
+
+def test_tolerance_switches_run_in_order(tmp_path):
+    drawn = tmp_path / "drawn.spice"
+    drawn.write_text(".subckt matrix ib0\n.ends\n")
+    switches = ((800, "reltol=1e-5"), (1240, "reltol=1e-4"))
+    deck = stage.deck_text("function", "header.spice", drawn, "cells", ("reltol=1e-4", None, switches), [".control", "echo x", ".endc"])
+    control = deck[deck.index(".control"):]
+    expected = ["stop when time > 800n", "run", "option reltol=1e-5", "delete all",
+                "stop when time > 1240n", "resume", "option reltol=1e-4", "delete all", "resume"]
+    assert control.splitlines()[1:10] == expected
+    assert control.index("wrdata") < control.index("echo x") < control.index(".end\n")
+    with pytest.raises(stage.MeasureError):
+        stage.deck_text("tone", "header.spice", drawn, "nokit")
 
 
 def test_ramp_margin_is_valid_less_wake(tmp_path):
@@ -143,8 +187,8 @@ def test_deck_includes_the_drawn_matrix_once(tmp_path):
     schematic.write_text(".subckt adder ib\n.ends\n")
     drawn = tmp_path / "drawn.spice"
     drawn.write_text(".subckt matrix ib0\n.ends\n")
-    assert "spice/matrix.spice" in stage.deck_text("function", "header.spice", schematic)
-    deck = stage.deck_text("function", "header.spice", drawn)
+    assert "spice/matrix.spice" in stage.deck_text("function", "header.spice", schematic, "cells")
+    deck = stage.deck_text("function", "header.spice", drawn, "cells")
     assert "spice/matrix.spice" not in deck
     assert "stage_function.spice" in deck and "header.spice" in deck and "drawn.spice" in deck
 
@@ -167,3 +211,34 @@ def test_parts_at_a_corner():
     assert stage.parts_at(words, "tt") == ["function"]
     with pytest.raises(ValueError):
         stage.parts_at(["nokit:tt"], "tt")
+
+
+REVERSAL_LOG = """Note: something
+Error: time reversal (2.9104e-07->2.910042e-07) in Icarus Shim VPI!
+Error: time reversal (3.30744e-07->3.307e-07) in Icarus Shim VPI!
+"""
+
+
+def test_reversals_read_from_the_log():
+    found = stage.reversals(REVERSAL_LOG)
+    assert found == [pytest.approx((291.0042, 291.04)), pytest.approx((330.7, 330.744))]
+    assert stage.SPICE_ERROR.search(REVERSAL_LOG) is None
+    assert stage.SPICE_ERROR.search("Error: no such vector\n")
+
+
+def test_reversal_clear_of_input_edges_gives_its_length():
+    edges = stage.input_edges_ns("tone")
+    assert 300.0 in edges and 305.0 in edges and stimulus.RELEASE_NS in edges
+    assert stage.check_reversals(stage.reversals(REVERSAL_LOG), edges) == pytest.approx(0.044)
+    assert stage.check_reversals([], edges) == 0.0
+
+
+@pytest.mark.parametrize("interval", [(304.95, 305.02), (299.85, 299.95), (304.0, 306.0)])
+def test_reversal_over_an_input_edge_fails(interval):
+    with pytest.raises(stage.MeasureError, match="over an input edge"):
+        stage.check_reversals([interval], stage.input_edges_ns("tone"))
+
+
+def test_reversal_running_backwards_fails():
+    with pytest.raises(stage.MeasureError, match="backwards"):
+        stage.check_reversals([(10.5, 10.4)], [])

@@ -1,3 +1,5 @@
+import math
+
 import numpy as np
 import pytest
 
@@ -11,7 +13,8 @@ def test_committed_stimulus_is_current(part):
 
 def test_sections_and_codes():
     names = {part: [section.name for section in stimulus.build(part)[1]] for part in (*stimulus.PARTS, stimulus.AGREEMENT_PART)}
-    assert names == {"function": ["lead", "alternating", "random", "tone0", "tone180", "tone90", "tone270"],
+    assert names == {"function": ["lead", "alternating", "random", "two_tone"],
+                     "tone": ["tone0", "tone180", "tone90", "tone270"],
                      "agreement": ["lead", "tone0", "tone180", "tone90", "tone270", "two_tone"]}
     slots, sections = stimulus.build("function")
     assert np.max(np.abs(slots)) <= 1.0
@@ -21,6 +24,16 @@ def test_sections_and_codes():
     assert codes == [4, 0, 1, 2, 3, 4, 5, 6, 7, 4]
     assert stimulus.code_at(500.0, sections) == stimulus.WAKE_CODE
     assert stimulus.code_at(stimulus.slot_start_ns(sections[3].first), sections) == stimulus.WAKE_CODE
+
+
+def test_tone_phases_hold_their_frames():
+    slots, sections = stimulus.build(stimulus.TONE_PART)
+    for section in sections[1:]:
+        assert section.last - section.first == stimulus.TONE_FRAMES * stimulus.FRAME_SLOTS
+        phase = int(section.name[4:])
+        expected = [math.cos(math.pi * k / 2 + math.radians(phase)) for k in range(4)]
+        assert slots[section.first:section.first + 4] == pytest.approx(expected, abs=1e-12)
+    assert sections[0].first == 0 and stimulus.slot_start_ns(sections[0].last) > stimulus.RELEASE_NS + 800
 
 
 def test_parts_start_from_release():
