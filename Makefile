@@ -10,9 +10,10 @@ NETLISTS := $(LEAF_CELLS:%=build/xschem/%.spice)
 SEQUENCER_PORTS := clk pd ready coef0 coef1 coef2 ld_a0 ld_a1 ld_a2 ld_a3 ld_b0 ld_b1 ld_b2 ld_b3 \
 	rd_a rd_b eq sel0 sel1 sel2 sel3 valid vdd vss
 
-.PHONY: all netlists stimulus test check demo crossed clean layout sequencer-bench reset-test flow datasheet
+.PHONY: all netlists stimulus test check demo crossed clean layout sequencer-bench reset-test flow datasheet \
+	cosim cosim-check
 
-all: netlists build/sequencer.spice build/layout/matrix.gds build/layout/matrix_lvs.spice
+all: netlists build/sequencer.spice build/layout/matrix.gds build/layout/matrix_lvs.spice cosim
 
 netlists: $(NETLISTS)
 
@@ -23,6 +24,34 @@ build/sequencer/sequencer.v: rtl/sequencer.sv rtl/synth.tcl
 
 build/sequencer.spice: build/sequencer/sequencer.v tools/verilog_to_spice.py
 	$(PYTHON) tools/verilog_to_spice.py $< $(SC_HD)/spice/sky130_fd_sc_hd.spice --ports "$(SEQUENCER_PORTS)" -o $@
+
+# sequencer co-simulated in ngspice: the kit-cell netlist as an Icarus image, and each corner's
+# cell delays and output edges from OpenSTA with the Liberty nearest that corner
+SC_VERILOG := $(SC_HD)/verilog
+LIBERTY_tt := tt_025C_1v80
+LIBERTY_ss := ss_n40C_1v76
+LIBERTY_ff := ff_100C_1v95
+COSIM := build/cosim/sequencer.vvp $(foreach process,tt ss ff,build/cosim/sequencer_$(process).sdf build/cosim/sequencer_$(process).edges)
+
+cosim: $(COSIM)
+
+# -Tmax: the SDF header's supply and temperature have no typical value, and Icarus reports an
+# error for every field that lacks the chosen one
+build/cosim/sequencer.vvp: build/sequencer/sequencer.v rtl/sequencer_cosim.sv
+	@mkdir -p build/cosim
+	iverilog -g2012 -gspecify -ginterconnect -Tmax -s sequencer_cosim -o $@ $(SC_VERILOG)/primitives.v $(SC_VERILOG)/sky130_fd_sc_hd.v $^ \
+		>build/cosim/compile.log 2>&1 || { cat build/cosim/compile.log; exit 1; }
+
+build/cosim/sequencer_%.sdf build/cosim/sequencer_%.edges: build/sequencer/sequencer.v tools/sequencer_sdf.tcl
+	@mkdir -p build/cosim
+	LIBERTY=$(SC_HD)/lib/sky130_fd_sc_hd__$(LIBERTY_$*).lib NETLIST=$< SDF=build/cosim/sequencer_$*.sdf \
+		EDGES=build/cosim/sequencer_$*.edges sta -no_init -no_splash -exit tools/sequencer_sdf.tcl \
+		>build/cosim/sta_$*.log 2>&1 || { cat build/cosim/sta_$*.log; exit 1; }
+	@test -s build/cosim/sequencer_$*.sdf && test -s build/cosim/sequencer_$*.edges || { cat build/cosim/sta_$*.log; exit 1; }
+
+# the sequencer alone in both forms, loaded by the delay line, at three corners; outside CI
+cosim-check: all
+	$(PYTHON) -m tools.sequencer_check build/cosim/check
 
 # xschem needs its own folder under HOME, and parallel starts can cut a netlist short
 build/xschem/%.spice: xschem/%.sch
