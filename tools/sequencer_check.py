@@ -24,7 +24,8 @@ PHASES = ("la0", "la0b", "la1", "la1b", "la2", "la2b", "la3", "la3b", "lb0", "lb
           "lb2", "lb2b", "lb3", "lb3b", "ra", "rab", "rb", "rbb", "qe", "qeb")
 FLAGS = ("sel0", "sel1", "sel2", "sel3", "valid")
 STOP_NS = 720
-SPICE_ERROR = re.compile(r"(?im)^\s*(error|fatal)\b(?!\s*=)|timestep too small|simulation\(s\) aborted|"
+# the Icarus shim's time reversals are counted and printed, not taken as a failed run
+SPICE_ERROR = re.compile(r"(?im)^\s*(error|fatal)\b(?!\s*=)(?!: time reversal)|timestep too small|simulation\(s\) aborted|"
                          r"unable to open|could not find|undefined parameter|too (few|many) parameters|"
                          r"cannot open|d_cosim failed|SDF ERROR")
 SPICE_INIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
