@@ -10,7 +10,7 @@ NETLISTS := $(LEAF_CELLS:%=build/xschem/%.spice)
 SEQUENCER_PORTS := clk pd ready coef0 coef1 coef2 ld_a0 ld_a1 ld_a2 ld_a3 ld_b0 ld_b1 ld_b2 ld_b3 \
 	rd_a rd_b eq sel0 sel1 sel2 sel3 valid vdd vss
 
-.PHONY: all netlists stimulus test check demo crossed clean layout sequencer-bench reset-test flow datasheet \
+.PHONY: all netlists stimulus test check demo stage-tight stage-cells crossed clean layout sequencer-bench reset-test flow datasheet \
 	cosim cosim-check
 
 all: netlists build/sequencer.spice build/layout/matrix.gds build/layout/matrix_lvs.spice cosim
@@ -90,10 +90,18 @@ check: test
 	signoff run signoff/matrix.toml
 	signoff run signoff/ansdft4.toml
 
-# the stage at tt, frame by frame
+# the stage at tt, frame by frame: its tone deck alone
 demo: all
-	signoff sim signoff/ansdft4.toml stage --corner tt --out build/demo
-	@cat build/demo/spec/stage/tt/function/frames.txt
+	signoff sim tools/stage_reruns.toml demo --corner tt --out build/demo
+	@cat build/demo/spec/demo/tt/tone/frames.txt
+
+# the stage's decks at the tighter tolerances of their reruns, and with the logic as kit cells, at tt
+# and ss_cold; outside CI, each several core-hours
+STAGE_RERUN_CORNERS := tt ss_cold
+stage-tight stage-cells: all
+	for corner in $(STAGE_RERUN_CORNERS); do \
+		signoff sim tools/stage_reruns.toml $(subst -,_,$@) --corner $$corner --out build/$@/$$corner & \
+	done; wait
 
 # block testbenches at the corners beyond the locked three, outside CI
 CROSSED_BENCHES := bias track phase hold weight offset sleep noise

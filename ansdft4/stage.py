@@ -5,6 +5,7 @@ Run as `python3 -m ansdft4.stage PART ...` from a signoff command bench, which s
 SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD.
 """
 
+import argparse
 import os
 import re
 import subprocess
@@ -39,13 +40,22 @@ TONE_FRAMES_USED = 2
 FULL_RANGE_X0 = 2 * stimulus.FULL_RANGE
 
 # Tolerances of each part's deck: the options and step bound it starts with, then the options from each
-# time on. Each was shown by a tenfold tighter rerun (design notes, Stage tolerances).
+# time on. xtrtol takes the place of trtol once a deck holds the co-simulated logic. Each part was shown
+# by a rerun at TIGHT (design notes, Stage verification cost).
+# The tone deck tightens before the first frame it reads is loaded, because at reltol 1e-4 each floating
+# hold gathers Newton error near 1e-4 of its common mode, which read as isolation near 52 dB at tt.
+LOOSE = "reltol=1e-4 xtrtol=100"
+TONE_READ_NS = 880.0
 TOLERANCES = {
-    "function": ("reltol=1e-5", "0.05n", ()),
-    "ramp": ("reltol=1e-5", "0.05n", ()),
-    "tone": ("reltol=1e-5", "0.05n", ()),
-    "agreement": ("reltol=1e-5", "0.05n", ()),
+    "function": (LOOSE, None, ()),
+    "ramp": (LOOSE, None, ()),
+    "tone": (LOOSE, None, ((TONE_READ_NS, "reltol=1e-5 xtrtol=10"),)),
+    "agreement": (LOOSE, None, ()),
 }
+
+# the reruns that show each part's tolerances, and the kit-cell form of the logic, whose ring lost its
+# bit at reltol 1e-4 without a step bound
+TIGHT = ("reltol=1e-5 xtrtol=10", "0.05n", ())
 
 RECORD = """let x0 = v(x0p) - v(x0n)
 let x1r = v(x1rp) - v(x1rn)
@@ -127,7 +137,7 @@ def check_reversals(intervals, edges):
     return max((end - begin for begin, end in intervals), default=0.0)
 
 
-def simulate(parts, folder, logic="cosim", extra=()):
+def simulate(parts, folder, logic="cosim", extra=(), tolerances=None):
     """Run every part's deck in its own folder, one ngspice each, side by side; the longest interval in ns
     that the co-simulated logic ran ahead of ngspice."""
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
@@ -137,7 +147,7 @@ def simulate(parts, folder, logic="cosim", extra=()):
     for part in parts:
         place = folder / part
         place.mkdir(parents=True, exist_ok=True)
-        (place / "run.sp").write_text(deck_text(part, header, netlist, logic, extra=extra))
+        (place / "run.sp").write_text(deck_text(part, header, netlist, logic, tolerances, extra))
         with (place / "run.log").open("w") as log:
             runs[part] = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=place, stdout=log,
                                           stderr=subprocess.STDOUT)
@@ -362,19 +372,17 @@ def parts_at(words, corner):
 
 
 def main(argv):
-    logic = "cosim"
-    if "--logic" in argv:
-        at = argv.index("--logic")
-        logic = argv[at + 1] if at + 1 < len(argv) else ""
-        argv = argv[:at] + argv[at + 2:]
-    if logic not in LOGIC_FORMS:
-        raise MeasureError(f"--logic takes one of {', '.join(LOGIC_FORMS)}")
-    names = parts_at(argv or list(stimulus.PARTS), os.environ.get("SIGNOFF_CORNER", ""))
+    parser = argparse.ArgumentParser(prog="python3 -m ansdft4.stage")
+    parser.add_argument("parts", nargs="*", default=list(stimulus.PARTS))
+    parser.add_argument("--logic", choices=LOGIC_FORMS, default="cosim")
+    parser.add_argument("--tight", action="store_true", help="every part at the tighter tolerances of its rerun")
+    options = parser.parse_args(argv)
+    names = parts_at(options.parts, os.environ.get("SIGNOFF_CORNER", ""))
     folder = run_folder()
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
     if not vdd > 0:
         raise MeasureError("SIGNOFF_VDD is not set")
-    ahead = simulate(names, folder, logic)
+    ahead = simulate(names, folder, options.logic, tolerances=TIGHT if options.tight else None)
     report(measure(names, folder, vdd) | {"logic_ahead_ns": ahead})
     return 0
 

@@ -1,8 +1,11 @@
 * the stage testbench around the cell; each part adds its supply, pd and input stimulus, and its
 * deck the tolerances and the run
 
-* clock rising at every 10 ns, inputs change on the falling edge
-vclk clksrc 0 pulse(0 {vdd} 9.9n 0.2n 0.2n 4.8n 10n)
+* clock rising at every 10 ns, inputs change on the falling edge. The 0.2 ns ramp is two 0.1 ns
+* ramps in series, so every crossing of half the supply is a breakpoint: the co-simulated logic reads
+* its clock only at the solver's time points, and a crossing between them came late by up to a step.
+vclka clksrc clkmid pulse(0 {vdd/2} 9.9n 0.1n 0.1n 4.9n 10n)
+vclkb clkmid 0 pulse(0 {vdd/2} 10n 0.1n 0.1n 4.9n 10n)
 rclk clksrc clk 100
 rpd pdsrc pd 1k
 rcoef0 coefsrc0 coef0 1k

@@ -263,6 +263,35 @@ Stage decks held back by their priority
    at the same niceness). The stage's decks, now the longest jobs of the run by far, run at normal priority from
    the start. A whole run has not been timed since.
 
+Kit-cell sequencer lost its state at looser tolerances
+   With the logic as the kit's cell netlist, the tone part at reltol 1e-4 without a step bound
+   stopped reading frames: at tt eq last rose at 1170 ns and the outputs fell to zero while valid
+   stayed high, and at ss_cold the same happened near 1500 ns after a frame error of 50%. The
+   one-hot ring had lost its bit, which no event of the logic can do, so the flip-flops' transistors
+   had been stepped over. The kit-cell form needs the 0.05 ns bound, and the stage now co-simulates
+   the logic (see Stage verification cost).
+
+Co-simulation stepped finely everywhere
+   With the logic in d_cosim, an 80 ns window at tt took 48 time points a nanosecond at reltol 1e-4
+   against 6.5 with the kit cells, and trtol made no difference. A deck with one adc_bridge and no
+   other event-driven device showed the same. Once a deck holds an event-driven instance, ngspice
+   takes its truncation tolerance from the xtrtol option (default 1) in place of trtol. The stage's
+   decks set xtrtol = 100, which gives 9.6 points a nanosecond.
+
+Co-simulated logic read its clock late
+   The adc_bridge reads the clock only at the solver's time points, so a clock edge reached the logic
+   late by up to one step, and the load windows moved from frame to frame. The tone part at
+   reltol 1e-4 read 46.3 dB with frames of one phase 0.3 mV apart at tt. The testbench clock is now
+   two 0.1 ns ramps in series, so each crossing of half the supply is a breakpoint, and the frames of
+   one phase agree within 0.012 mV.
+
+Time reversals of the co-simulation
+   The Icarus shim prints a time reversal when ngspice abandons a step that the logic had already run
+   past. The logic then waits for ngspice, so only an input edge inside that interval would reach it
+   late. About 210 such intervals appear in a tone deck, 0.5 to 1.5 ns after clock edges and at most
+   0.10 ns long. The stage's command reads every interval from the log and fails if a clock edge, the
+   release or a code change lies within 0.1 ns of one, and prints the longest as logic_ahead_ns.
+
 Model agreement judged against the floor
    At reltol 1e-4 the agreement row compared the model with the transient's own error: 19.7 dB at tt
    and 16.5 dB at ss_cold. Against the reltol 1e-5 tone at tt the model's 83.5 dB is 3.05 dB from
@@ -435,6 +464,30 @@ Frames from banks A and B differed by 0.3% at ss_cold
    0.030%.
 
 
+Co-simulated sequencer would not load its delays
+   Three faults stood between OpenSTA's SDF and Icarus. Under ngbehavior=hsa ngspice read the ``=``
+   of a ``+sdf=path`` argument as an expression, so the argument is written ``+sdf<path>``. Icarus
+   could not find the nets of OpenSTA's INTERCONNECT entries until compiled with -ginterconnect, and
+   rejected the header's VOLTAGE and TEMPERATURE, which have no typical value, until compiled with
+   -Tmax.
+
+Co-simulated outputs unknown for the first 0.4 ns
+   Icarus nets start unknown, and the reset held by pd reaches the and gates of eq and the eight load
+   phases only after their path delays, 0.2 to 0.4 ns. The bridges drive an unknown at half the
+   supply while the phase drivers are still powered down, so no switch moves. Not changed.
+
+Co-simulated edges later than the kit cells'
+   Against the kit-cell netlist, loaded by the delay line's drivers, the co-simulated phase edges come
+   up to 0.64 ns (tt), 0.93 ns (ss_cold) and 0.40 ns (ff_hot) later, and valid up to 2.3 ns later.
+   The Liberty path delays are about 1.5 times those of the kit's SPICE cells, and each bridge's ramp
+   starts at the event, which adds half the ramp. The shift is common to every load window, so it
+   moves the sampling instant of every cell alike. The stage's figures with both forms are compared
+   in Stage verification cost.
+
+Time reversals at a 1 ps co-simulation delay
+   With d_cosim's delay at 1 ps the shim reported 57 time reversals at tt in the sequencer's own
+   check and ran 25% slower. At 10 ps none remained there, and the stage's decks keep 10 ps.
+
 Model
 -----
 
@@ -454,3 +507,25 @@ Read-line fit aliased the other bank's samples
    A full line-to-hold matrix fitted on five frames a bank showed -59 dB of coupling at ff_hot, and a
    term for the sample loaded during the read left a 436 uV residual with a random pattern. The model
    keeps each line's own share and offset, and prints the residual of the fit.
+
+Block runs drew another mismatch sample than the stage
+   The matrix run placed 24 res_high_po and MIM devices of its line sources ahead of the matrix and
+   had no delay line, the delay-line run had no weight unit, and the weight run had an order of its
+   own, so under one seed each drew other values than the stage. Every block-run deck now includes
+   model/stage_blocks.spice first, which instantiates the bias, delay line, matrix, weight unit and
+   followers in the stage's order, and its own sources after them. Each deck prints the threshold
+   draw of a sample-cell switch, an X(0) pair finger, a weight-unit pair and the W follower, and the
+   fit fails unless they agree. With seed 3 the four decks printed equal draws, and one extra device
+   ahead of the bias changed every one.
+
+Weight run lost its source
+   With the matrix ahead of it, the X1r adder drives the weight unit's input, so the weight run drives
+   read lines r0 and r2 apart and the adder gives Re X(1). The code gains are unchanged within 1e-4,
+   but the run grew from 5 s to 39 s.
+
+Delay-line run grew to 8 minutes
+   The weight unit and its follower cost about a fifth more time a point, and the memory frames five
+   more frames. Two leading zero frames were dropped and the step bound widened from 0.1 to 0.2 ns,
+   which moved the hold gains by 0.015 to 0.023% together and 0.012% from cell to cell. The run takes
+   about 425 s at tt, so the three block runs of one sample take about 8.3 core-minutes, over the
+   5 aimed at. Half its time points are restarts at the corners of its PWL phase sources.

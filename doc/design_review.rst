@@ -4,7 +4,8 @@ Design review
 The plan of the stage was reviewed before design work by readers who had no part in it, working
 concrete cases through it and recomputing its budgets. A second reading added DR11. DR12 is a change
 to the plan's weight unit that the first stage runs called for, entered here as the plan's faults
-are. DR13 to DR20 come from a review of the first landed stage, read and run whole. The table keeps
+are. DR13 to DR20 come from a review of the first landed stage, read and run whole, and DR21 to DR27
+from a review of the drawn core, the model and the corners, read with single runs beside it. The table keeps
 each failing case, its severity, the fix taken into the design, and the test or run that covers it.
 The last column says whether that test has run, and where.
 
@@ -228,3 +229,68 @@ The last column says whether that test has run, and where.
        at the two hot corners. At the locked corners (noise testbench of a clean-clone sign-off run,
        extracted matrix): 610 uV at tt, 512 uV at ss_cold and 696 uV at ff_hot, missed at tt and
        ff_hot.
+   * - DR21
+     - The drawn matrix's rails set its isolation, which the capacitance-only extraction hides: with
+       resistance extracted, 45.9 dB on X(0) at tt at DC, the column's tails at 88.1 to 90.4 uA along
+       one 0.4 um vss trunk.
+     - serious
+     - Each column its own wide, meshed vss with pins at both ends, each tail referenced to its own
+       source, outputs tapped where the loads join; the matrix's row judged on a resistance
+       extraction.
+     - signoff/matrix.toml: matrix_isolation at least 55 dB on the rc extraction at three corners,
+       the tail currents of one column printed.
+     - Open, with the matrix redraw.
+   * - DR22
+     - Tone frames followed a frame that straddles two phases, and the reload memory (0.04 to 0.15%
+       of the previous frame) set the ss_cold isolation near 68 dB, which the model, treating frames
+       as independent, put at 92 dB.
+     - serious
+     - The tone runs in a deck of its own, four frames a phase, and isolation reads the last two
+       whole frames of each phase after the first whole frame that follows a change is dropped. The
+       function deck prints memory_pct, fitted from the frames around its sign-alternating blocks,
+       and the model carries a one-frame memory term fitted from its delay-line run.
+     - Testbench ``stage`` (isolation and memory_pct at three corners); testbench ``agreement``.
+     - See the README's results for the run.
+   * - DR23
+     - The agreement was judged where neither side resolves isolation: the transistors' figure at
+       nominal is the transient's own floor.
+     - serious
+     - model_agreement runs at two fixed-seed mismatch samples a corner. Every block-run deck
+       instantiates the stage's blocks in the stage's order, so a seed draws the same sample in the
+       transistor tone deck and the block runs, and each deck prints the threshold draw of four
+       devices (a sample-cell switch, an X(0) pair finger, a weight-unit pair, the W follower),
+       which must agree before the figure is printed.
+     - Testbench ``agreement`` at two samples a corner; a run with seed 3 in which four decks drew
+       equal values and one more device ahead of the bias changed every draw.
+     - See the README's results for the run.
+   * - DR24
+     - CI did not fit: each stage deck took 81 to 86 core-minutes and a whole run 525 to 661.
+     - serious
+     - The logic co-simulated in Icarus with the Liberty delays of the corner; the stage as a
+       function deck and a tone deck side by side; each deck at the tolerances its figures need,
+       loose through the wake-up and tighter where frames are read; each bench's core-minutes
+       printed by CI against the budget.
+     - CI on a clean clone, each bench's core-minutes printed; the reruns of make stage-tight and
+       make stage-cells.
+     - See the design notes (Stage verification cost) for the measurements and the run.
+   * - DR25
+     - Four lanes miss the offset limit (4.04 to 4.26 mV at tt, 20 samples): each X(1) adder sums two
+       idle pairs, and each pair's tail mismatch passes through R_deg.
+     - serious
+     - Larger tails and the idle pairs' offset kept out of the X(1) lanes; the matrix redrawn.
+     - Offset rows, 20 samples.
+     - Open, with the matrix redraw.
+   * - DR26
+     - Statements of the datasheet, this table, the notes and a layout comment disagree with the
+       files and the last whole run.
+     - moderate
+     - Each statement brought in line.
+     - Read at review.
+     - Open.
+   * - DR27
+     - W's gain follows the resistor corner: at ff, 1.7 V, 85 C the worst code error is -0.0114 with
+       res and cap high and +0.0153 with them low.
+     - moderate
+     - Find and remove the absolute-resistance term.
+     - Weight testbench at ff, 1.7 V, 85 C with res high and low, as rows of the project.
+     - Open.

@@ -242,3 +242,26 @@ def test_reversal_over_an_input_edge_fails(interval):
 def test_reversal_running_backwards_fails():
     with pytest.raises(stage.MeasureError, match="backwards"):
         stage.check_reversals([(10.5, 10.4)], [])
+
+
+def test_unknown_logic_form_is_refused(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    with pytest.raises(SystemExit):
+        stage.main(["tone", "--logic", "nokit"])
+
+
+def test_every_part_has_its_tolerances():
+    for part in (*stimulus.PARTS, stimulus.RAMP_PART):
+        options, bound, switches = stage.TOLERANCES[part]
+        assert "reltol=" in options and all(time > 0 for time, _ in switches)
+    assert "reltol=1e-5" in stage.TIGHT[0] and stage.TIGHT[1]
+
+
+def test_tone_tightens_before_its_first_frame_read_loads():
+    _, sections = stimulus.build(stimulus.TONE_PART)
+    lead = sections[0]
+    # the earliest frame read ends the lead's last two whole frames at any grid offset
+    earliest = lead.last - stimulus.FRAME_SLOTS * stage.TONE_FRAMES_USED - 3
+    switches = stage.TOLERANCES[stimulus.TONE_PART][2]
+    assert switches[0][0] <= stimulus.SLOT_NS * earliest

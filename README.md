@@ -110,15 +110,24 @@ the frame's first sample. Each output is specified into 200 fF.
 ```
 make          # xschem netlists, the sequencer as sky130_fd_sc_hd cells, the drawn matrix and its LVS netlist
 make check    # the project's own tests, then signoff run on signoff/matrix.toml and signoff/ansdft4.toml
-make demo     # the stage at tt, its five outputs printed frame by frame with valid
+make demo     # the stage's tone deck at tt, its five outputs printed frame by frame with valid
+make stage-tight stage-cells  # the stage's decks at tighter tolerances, and with the logic as kit cells
 make layout   # also doc/matrix_layout.png
 make crossed  # block testbenches at four crossed corners, into doc/crossed_corners.rst
 make sequencer-bench reset-test flow  # the sequencer against its cycle model, its reset test, its OpenROAD flow
 make datasheet  # doc/datasheet_rows.rst and the datasheet's curves, from the last whole sign-off run
 ```
 
+In the stage's decks the sequencer is co-simulated: its kit-cell netlist runs in Icarus inside
+ngspice (d_cosim), with the cell delays that OpenSTA writes from the kit's Liberty nearest each corner
+(tt_025C_1v80, ss_n40C_1v76, ff_100C_1v95), and its outputs reach the phase drivers through bridges with
+the driving cells' edges. The kit-cell form of the same netlist runs in the sleep testbench, and in the
+stage under `make stage-cells`. A co-simulated sequencer draws no supply current, so the stage's power
+figure leaves out the logic's share, which `make stage-cells` gives.
+
 `make check` is the test command, and `.ci/run` runs it. It needs the tools of this machine:
-ngspice, xschem, Magic, Yosys with read_slang, Icarus Verilog, OpenROAD-flow-scripts under
+ngspice with its XSPICE code models and the Icarus shim, xschem, Magic, Yosys with read_slang, Icarus
+Verilog (the version whose libvvp ngspice loads), OpenSTA, OpenROAD-flow-scripts under
 `$FLOW_HOME`, Python 3 with NumPy and pytest (and Matplotlib for `make datasheet`), the sky130A PDK
 under `$PDK_ROOT`, and `signoff`.
 
@@ -131,15 +140,15 @@ with its reason, and `signoff run` ends SIGNOFF OPEN.
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells: bias, sample_cell, phase_driver, adder, weight_unit, follower |
-| spice/ | delay_line, matrix and the top cell ansdft4, hand-written SPICE |
+| spice/ | delay_line, matrix and the top cell ansdft4, hand-written SPICE, and the co-simulated sequencer |
 | layout/ | the Magic script that draws the matrix, and the script of its picture |
-| rtl/ | the sequencer in SystemVerilog and its synthesis script |
+| rtl/ | the sequencer in SystemVerilog, its synthesis script, and the wrapper that co-simulates its netlist |
 | tb/ | the sequencer's Icarus testbenches: against the model's vectors, and the reset test |
 | flow/ | the sequencer's OpenROAD flow: configuration, constraints and report script |
 | model/ | the Python model of the stage, its block runs, the model and agreement testbenches, and the sequencer's cycle model |
 | benches/ | ngspice testbenches, one per figure group |
 | ansdft4/ | measurement code that the testbenches call, the stage's parts and their stimulus |
-| tools/ | netlist conversion for the synthesised sequencer, testbench run times, the crossed corners, the datasheet's tables and curves |
+| tools/ | netlist conversion and cell delays of the synthesised sequencer, testbench core-minutes, the crossed corners, the stage's reruns, the datasheet's tables and curves |
 | signoff/ | the sign-off configurations (ansdft4, matrix), the locked limits and the pending list |
 | tests/ | the project's own tests, and the planted faults in tests/faults/ |
 | doc/ | datasheet, design review and design notes |
