@@ -48,6 +48,8 @@ def parameter_figures(parameters):
         figures[f"memory_{name}_pct"] = 100 * parameters.memory[lane]
     figures["memory_pct"] = 100 * parameters.memory[np.argmax(np.abs(parameters.memory))]
     figures["memory_residual_uv"] = 1e6 * parameters.memory_residual
+    figures["logic_ahead_ns"] = parameters.logic_ahead_ns
+    figures["eq_late_ns"] = parameters.eq_late_ns
     for name, seconds in parameters.run_seconds.items():
         figures[f"cpu_{name}_s"] = seconds
     return figures

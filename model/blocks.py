@@ -13,8 +13,9 @@ from pathlib import Path
 import numpy as np
 
 from ansdft4 import stimulus
-from ansdft4.stage import SPICE_ERROR, has_drawn_matrix
-from ansdft4.measure import MeasureError, sample
+from ansdft4.logic import sequencer_lines
+from ansdft4.stage import SPICE_ERROR, check_reversals, has_drawn_matrix, reversals
+from ansdft4.measure import MeasureError, rising_edges, sample
 from ansdft4.record import read_columns
 
 from .parameters import CODES, Parameters
@@ -29,19 +30,32 @@ START_NS = 20.0
 FULL_RANGE = stimulus.FULL_RANGE
 COMMON_MODE = stimulus.COMMON_MODE
 
-# frames alternate between the banks, and each bank loads the rows of a Hadamard matrix at full range, so
-# that each line's neighbours change sign apart from it
+# The sequencer drives the delay-line run from its own release. Its pd falls and then its ready rises
+# between clock edges, and the ring starts frame 0 on bank A at the third rising edge after ready.
+FIRST_EDGE_NS = 10.0
+SEQUENCER_PD_NS = 2.5
+SEQUENCER_READY_NS = 5.0
+EQ_LATE_NS = 3.0
+
+# Frame 0 loads zero into bank A, whose holds no eq has cleared before it, and is not fitted. Then the frames
+# alternate between the banks, and each bank loads the rows of a Hadamard matrix at full range, so that
+# each line's neighbours change sign apart from it.
+PRIMING_FRAMES = 1
 HADAMARD = np.array([[1, 1, 1, 1], [1, -1, 1, -1], [1, 1, -1, -1], [1, -1, -1, 1]], dtype=float)
 BANK_ROWS = ((0, 1, 2, 3), (1, 3, 0, 2))
 
-# then bank A loads zero three times, after frames of bank B whose outputs differ in every lane, so that
+# then bank B loads zero three times, after frames of bank A whose outputs differ in every lane, so that
 # what a zero frame reads beyond its own offset is the memory of the frame before; these frames also give
 # every cell a second level
 MEMORY_PATTERN = np.array(stimulus.WAKE_PATTERN) / max(stimulus.WAKE_PATTERN)
 MEMORY_FRAMES = (np.zeros(4), -MEMORY_PATTERN, np.zeros(4), MEMORY_PATTERN, np.zeros(4))
-HOLD_PATTERN = np.array([HADAMARD[row] for pair in zip(*BANK_ROWS) for row in pair] + list(MEMORY_FRAMES))
+HOLD_PATTERN = np.array([np.zeros(4)] + [HADAMARD[row] for pair in zip(BANK_ROWS[1], BANK_ROWS[0]) for row in pair]
+                        + list(MEMORY_FRAMES))
 MEMORY_SPREAD = 0.01
-HOLD_SETTLE_NS = 2.0
+
+# a load window closes a clock-to-output and driver delay after its rising edge, later at ss_cold, and the
+# hold then keeps its sample until rd of the next frame closes, 5 ns after the next frame starts
+HOLD_SETTLE_NS = 4.0
 READ_LEAD_NS = 0.5
 READ_SETTLE_NS = 30.0
 EQ_NS = SLOT_NS / 2
@@ -58,6 +72,8 @@ WEIGHT_LINES = np.array([1.0, 0.0, -1.0, 0.0])
 SEGMENTS = {0: 0b0000, 1: 0b0001, 2: 0b0011, 3: 0b0111, 4: 0b1111}
 STAGE_BLOCKS = "stage_blocks.spice"
 LINE_SOURCES = "line_sources.spice"
+PHASE_SOURCES = "phase_sources.spice"
+SEQUENCER = "sequencer_run.spice"
 
 # devices whose threshold draw each deck prints, and how they print
 KIT_PREFIX = "sky130_fd_pr__"
@@ -65,7 +81,8 @@ PAIR_DEVICE = "sky130_fd_pr__nfet_01v8_lvt"
 DRAW_LABELS = ("switch", "pair", "weight", "follower")
 DRAW = re.compile(r"(?m)^draw_(\w+)\s*=\s*(\S+)\s*$")
 LANE_COLUMNS = ["time", "l0", "l1", "l2", "l3", "a0", "a1r", "a1i", "a2", "a1c", "x0", "x1r", "x1i", "x2"]
-HOLD_COLUMNS = ["time", "ha0", "ha1", "ha2", "ha3", "hb0", "hb1", "hb2", "hb3", "l0", "l1", "l2", "l3", "a0", "a1r", "a1i", "a2"]
+HOLD_COLUMNS = ["time", "ha0", "ha1", "ha2", "ha3", "hb0", "hb1", "hb2", "hb3", "l0", "l1", "l2", "l3", "a0", "a1r", "a1i", "a2",
+                "frame"]
 WEIGHT_COLUMNS = ["time", "a1r", "aw", "w"]
 ADDERS = ("a0", "a1r", "a1i", "a2")
 FOLLOWERS = ("x0", "x1r", "x1i", "x2")
@@ -125,12 +142,33 @@ def idle_delay_line(vdd):
 
 # delay line run
 
+def first_frame_ns():
+    """The rising clock edge at which the sequencer starts frame 0: the third after its ready rises."""
+    first_after_ready = FIRST_EDGE_NS + SLOT_NS * max(np.ceil((SEQUENCER_READY_NS - FIRST_EDGE_NS) / SLOT_NS), 0)
+    return first_after_ready + 2 * SLOT_NS
+
+
 def frame_start(frame):
-    return START_NS + FRAME_NS * frame
+    return first_frame_ns() + FRAME_NS * frame
 
 
-def delay_line_stimulus(vdd):
-    """Input stream and phases: frame n loads bank A (n even) or B (n odd) and reads the other bank."""
+def clock_lines(vdd):
+    """The stage testbench's clock: two 0.1 ns ramps in series, so that every crossing of half the supply is a
+    breakpoint, because the co-simulated logic reads its clock only at the solver's time points."""
+    ramp, half = EDGE_NS / 2, vdd / 2
+    pulse = f"{ramp:g}n {ramp:g}n {SLOT_NS / 2 - ramp:g}n {SLOT_NS:g}n"
+    return [f"vclka clksrc clkmid pulse(0 {half:.6g} {FIRST_EDGE_NS - ramp:g}n {pulse})",
+            f"vclkb clkmid 0 pulse(0 {half:.6g} {FIRST_EDGE_NS:g}n {pulse})"]
+
+
+def sequencer_edges_ns(stop_ns):
+    """Every time at which an input of the sequencer crosses half the supply."""
+    clock = np.arange(FIRST_EDGE_NS, stop_ns + SLOT_NS / 2, SLOT_NS / 2)
+    return np.sort(np.concatenate([clock, [SEQUENCER_PD_NS, SEQUENCER_READY_NS]]))
+
+
+def delay_line_stimulus(vdd, process):
+    """Input stream, clock and the sequencer's release: frame n loads bank A (n even) or B (n odd) and reads the other bank."""
     frames = HOLD_PATTERN.shape[0]
     lines = []
     for side, sign in (("p", 1), ("n", -1)):
@@ -142,30 +180,29 @@ def delay_line_stimulus(vdd):
         steps.append((frame_start(frames) + SLOT_NS / 2, COMMON_MODE))
         lines.append(pwl(f"vin{side}", f"src{side}", "0", steps))
 
-    # loads, half a slot each
-    for bank, name in enumerate("ab"):
-        for slot in range(4):
-            steps = [(0.0, 0.0)]
-            for frame in range(bank, frames, 2):
-                begin = frame_start(frame) + SLOT_NS * slot + SLOT_NS / 2
-                steps += [(begin, vdd), (begin + SLOT_NS / 2, 0.0)]
-            lines.append(pwl(f"vld_{name}{slot}", f"s_ld_{name}{slot}", "0", steps))
-
-    # every hold and line starts zeroed under eq with both banks read; the bank read in a frame
-    # stays read through the next eq
-    for bank, name in enumerate("ab"):
-        steps = [(0.0, vdd)]
-        first_load = bank
-        steps.append((frame_start(first_load) + EQ_NS, 0.0))
-        for frame in range(first_load + 1, frames + 1, 2):
-            steps += [(frame_start(frame) + EQ_NS, vdd), (frame_start(frame + 1) + EQ_NS, 0.0)]
-        lines.append(pwl(f"vrd_{name}", f"s_rd_{name}", "0", sorted(steps)))
-    steps = [(0.0, vdd)]
-    for frame in range(frames + 1):
-        steps += [(frame_start(frame), vdd), (frame_start(frame) + EQ_NS, 0.0)]
-    lines.append(pwl("veq", "s_eq", "0", steps))
-    lines += ["vpd_line s_pd_line 0 0", *selects(4, vdd)]
+    lines += clock_lines(vdd)
+    lines.append(pwl("vseq_pd", "s_seq_pd", "0", [(0.0, vdd), (SEQUENCER_PD_NS, 0.0)]))
+    lines.append(pwl("vseq_ready", "s_seq_ready", "0", [(0.0, 0.0), (SEQUENCER_READY_NS, vdd)]))
+    lines += [f"vcoef{bit} s_coef{bit} 0 {level(vdd, stimulus.WAKE_CODE >> bit & 1):.6g}" for bit in range(3)]
+    lines += ["vpd_line s_pd_line 0 0", *sequencer_lines(process, vdd)]
     return lines, frame_start(frames) + READ_SETTLE_NS + EQ_NS + 1.0
+
+
+def check_frames(time_ns, frame, vdd):
+    """Fail unless eq rises once at each frame start, at most EQ_LATE_NS after it; the latest, in ns.
+
+    The ring leaves reset on its last bit, so eq also marks frame 0, though neither bank is read then."""
+    rises = rising_edges(time_ns, frame, vdd / 2)
+    count = int((time_ns[-1] - EQ_LATE_NS - first_frame_ns()) // FRAME_NS)
+    if count < HOLD_PATTERN.shape[0]:
+        raise MeasureError(f"the delay line record ends at {time_ns[-1]:.1f} ns, before its last frame is read")
+    expected = frame_start(np.arange(count + 1))
+    if rises.size != expected.size:
+        raise MeasureError(f"eq rose {rises.size} times, where the frames make {expected.size} starts")
+    late = rises - expected
+    if np.any(late < 0) or np.any(late > EQ_LATE_NS):
+        raise MeasureError(f"eq rose {late.min():.2f} to {late.max():.2f} ns after the frame starts")
+    return float(late.max())
 
 
 def hold_capacitance(log_text):
@@ -196,7 +233,7 @@ def fit_delay_line(record, log_text):
     fits["share"] = np.zeros((2, 4, 4))
     residuals = []
     for bank, name in enumerate("ab"):
-        loads = list(range(bank, frames, 2))
+        loads = [frame for frame in range(bank, frames, 2) if frame >= PRIMING_FRAMES]
         for slot in range(4):
             sampled = [frame_start(frame) + SLOT_NS * (slot + 1) + HOLD_SETTLE_NS for frame in loads]
             before = [frame_start(frame + 1) + EQ_NS - READ_LEAD_NS for frame in loads]
@@ -233,7 +270,7 @@ def fit_memory(record):
     output less its mean is the memory times what the frame before read, less its own mean.
     """
     time_ns = record["time"] * 1e9
-    zero = [frame for frame in range(1, HOLD_PATTERN.shape[0]) if not np.any(HOLD_PATTERN[frame])]
+    zero = [frame for frame in range(PRIMING_FRAMES + 1, HOLD_PATTERN.shape[0]) if not np.any(HOLD_PATTERN[frame])]
     memory, residuals = np.zeros(len(ADDERS)), []
     for lane, name in enumerate(ADDERS):
         now, before = [], []
@@ -509,20 +546,24 @@ def fit(folder):
         raise MeasureError("SIGNOFF_VDD is not set")
 
     # the three runs, two at a time
-    hold_lines, hold_stop = delay_line_stimulus(vdd)
+    hold_lines, hold_stop = delay_line_stimulus(vdd, os.environ.get("SIGNOFF_PROCESS", ""))
     matrix_lines, matrix_stop = line_stimulus([value for _, value in matrix_states()])
     matrix_lines += idle_delay_line(vdd) + selects(4, vdd)
     states = weight_states(LINE_SMALL, LINE_FULL)
     weight_lines, weight_stop = weight_stimulus(states, vdd)
     runs = run_decks([
-        ("delay_line", deck_text("ansdft4 model block run: delay line", ["delay_line_run.spice"], hold_lines, hold_stop)),
-        ("matrix", deck_text("ansdft4 model block run: matrix lanes", [LINE_SOURCES, "matrix_run.spice"], matrix_lines, matrix_stop)),
-        ("weight", deck_text("ansdft4 model block run: weight unit", [LINE_SOURCES, "weight_run.spice"], weight_lines, weight_stop)),
+        ("delay_line", deck_text("ansdft4 model block run: delay line", [SEQUENCER, "delay_line_run.spice"], hold_lines, hold_stop)),
+        ("matrix", deck_text("ansdft4 model block run: matrix lanes", [PHASE_SOURCES, LINE_SOURCES, "matrix_run.spice"],
+                             matrix_lines, matrix_stop)),
+        ("weight", deck_text("ansdft4 model block run: weight unit", [PHASE_SOURCES, LINE_SOURCES, "weight_run.spice"],
+                             weight_lines, weight_stop)),
     ], folder)
     logs = {name: log_text for name, (log_text, _) in runs.items()}
     draws = same_draws(logs)
+    ahead = check_reversals(reversals(logs["delay_line"]), sequencer_edges_ns(hold_stop))
 
     record = read_columns(folder / "delay_line" / "delay_line.txt", HOLD_COLUMNS)
+    eq_late = check_frames(record["time"] * 1e9, record["frame"], vdd)
     hold = fit_delay_line(record, logs["delay_line"])
     memory, memory_residual = fit_memory(record)
     lanes = fit_matrix(read_columns(folder / "matrix" / "lanes.txt", LANE_COLUMNS))
@@ -536,4 +577,5 @@ def fit(folder):
         lane_offset=lanes["lane_offset"], follower=np.vstack([lanes["follower"], weight["follower"]]),
         weight=weight["weight"], temperature=temperature_kelvin(), superposition=lanes["superposition"],
         share_residual=hold["share_residual"], memory=memory, memory_residual=memory_residual,
-        draws=draws, run_seconds={name: seconds for name, (_, seconds) in runs.items()})
+        draws=draws, run_seconds={name: seconds for name, (_, seconds) in runs.items()},
+        logic_ahead_ns=ahead, eq_late_ns=eq_late)

@@ -3,12 +3,13 @@
 + v(xdelay.xb0.holdp) v(xdelay.xb0.holdn) v(xdelay.xb1.holdp) v(xdelay.xb1.holdn)
 + v(xdelay.xb2.holdp) v(xdelay.xb2.holdn) v(xdelay.xb3.holdp) v(xdelay.xb3.holdn)
 + v(r0p) v(r0n) v(r1p) v(r1n) v(r2p) v(r2n) v(r3p) v(r3n)
-+ v(a0p) v(a0n) v(a1rp) v(a1rn) v(a1ip) v(a1in) v(a2p) v(a2n)
++ v(a0p) v(a0n) v(a1rp) v(a1rn) v(a1ip) v(a1in) v(a2p) v(a2n) v(eq)
 
-* the step is bounded to 0.2 ns: against a 0.1 ns bound the held samples move by 0.02% together and
-* by 0.01% from cell to cell, where a 0.5 ns bound moved them by 0.1 to 0.2%; the Newton and truncation
-* tolerances are the stage testbench's
-.option klu reltol=1e-5 trtol=100
+* Newton tolerance of the stage testbench, and the step bounded to 0.2 ns. With the co-simulated logic
+* ngspice takes xtrtol in place of trtol, and the phase drivers' edges set most of the time points. At tt
+* the hold gains lie within 0.026% of a run at xtrtol 10 (2.7 times the time), against 0.040% at xtrtol
+* 100 (1.25 times); a 0.4 ns bound moves them by 0.07%, and xtrtol 1000 or reltol 1e-4 by 0.8%.
+.option klu reltol=1e-5 trtol=300 xtrtol=300
 .tran 0.2n {stop_time} 0 0.2n
 
 .control
@@ -31,7 +32,9 @@ let a1i = v(a1ip) - v(a1in)
 let a2 = v(a2p) - v(a2n)
 set wr_singlescale
 set wr_vecnames
-wrdata delay_line.txt ha0 ha1 ha2 ha3 hb0 hb1 hb2 hb3 l0 l1 l2 l3 a0 a1r a1i a2
+* eq is an operator in ngspice expressions, so its node is named in quotes
+let frame = v("eq")
+wrdata delay_line.txt ha0 ha1 ha2 ha3 hb0 hb1 hb2 hb3 l0 l1 l2 l3 a0 a1r a1i a2 frame
 
 * hold capacitors of this run, each side
 let cap_a0p = @c.xdelay.xa0.xcp.c1[capacitance]

@@ -43,6 +43,8 @@ class Parameters:
     memory_residual: float = field(default=0.0)
     draws: dict = field(default_factory=dict)
     run_seconds: dict = field(default_factory=dict)
+    logic_ahead_ns: float = field(default=0.0)
+    eq_late_ns: float = field(default=0.0)
 
     def own_share(self):
         """Each read line's share of its own hold, [bank, line]."""

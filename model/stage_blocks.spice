@@ -24,24 +24,26 @@ cx2n x2n 0 200f
 cwp wp 0 200f
 cwn wn 0 200f
 
-* bench sources through 1 k, and the input through 500 ohm
+* estimated wire loads between blocks, as in the stage
+cw_a0p a0p 0 15f
+cw_a0n a0n 0 15f
+cw_a1rp a1rp 0 25f
+cw_a1rn a1rn 0 25f
+cw_a1ip a1ip 0 15f
+cw_a1in a1in 0 15f
+cw_a2p a2p 0 15f
+cw_a2n a2n 0 15f
+cw_awp awp 0 15f
+cw_awn awn 0 15f
+cw_vcm vcm 0 40f
+cw_sel0 sel0 0 20f
+cw_sel1 sel1 0 20f
+cw_sel2 sel2 0 20f
+cw_sel3 sel3 0 20f
+
+* bias and delay-line power-down from bench sources through 1 k, and the input through 500 ohm
 vpd pdsrc 0 0
 rpd pdsrc pd 1k
 rpd_line s_pd_line pd_line 1k
-rld_a0 s_ld_a0 ld_a0 1k
-rld_a1 s_ld_a1 ld_a1 1k
-rld_a2 s_ld_a2 ld_a2 1k
-rld_a3 s_ld_a3 ld_a3 1k
-rld_b0 s_ld_b0 ld_b0 1k
-rld_b1 s_ld_b1 ld_b1 1k
-rld_b2 s_ld_b2 ld_b2 1k
-rld_b3 s_ld_b3 ld_b3 1k
-rrd_a s_rd_a rd_a 1k
-rrd_b s_rd_b rd_b 1k
-req s_eq eq 1k
 rinp srcp inp 500
 rinn srcn inn 500
-rsel0 s_sel0 sel0 1k
-rsel1 s_sel1 sel1 1k
-rsel2 s_sel2 sel2 1k
-rsel3 s_sel3 sel3 1k

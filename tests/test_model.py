@@ -1,4 +1,5 @@
 import math
+import re
 
 import numpy as np
 import pytest
@@ -346,3 +347,110 @@ def test_draw_devices_missing_from_the_netlist_fail(tmp_path):
     netlist.write_text(CELLS + FLAT_MATRIX.replace("xadd0_", "xadd2_"))
     with pytest.raises(MeasureError, match="X\\(0\\)"):
         blocks.draw_devices(netlist)
+
+
+def test_sequencer_starts_frame_zero_at_the_third_edge_after_ready():
+    assert blocks.first_frame_ns() == pytest.approx(30.0)
+    assert blocks.frame_start(2) == pytest.approx(110.0)
+    edges = blocks.sequencer_edges_ns(60.0)
+    assert list(edges[:4]) == pytest.approx([blocks.SEQUENCER_PD_NS, blocks.SEQUENCER_READY_NS, 10.0, 15.0])
+    assert edges[-1] == pytest.approx(60.0)
+
+
+def test_delay_line_stimulus_runs_the_pattern_on_the_frame_grid():
+    lines, stop = blocks.delay_line_stimulus(1.8, "tt")
+    assert stop == pytest.approx(blocks.frame_start(blocks.HOLD_PATTERN.shape[0]) + 36.0)
+    assert "vclka clksrc clkmid pulse(0 0.9 9.9n 0.1n 0.1n 4.9n 10n)" in lines
+    assert "vclkb clkmid 0 pulse(0 0.9 10n 0.1n 0.1n 4.9n 10n)" in lines
+    assert "vcoef2 s_coef2 0 1.8" in lines and "vcoef0 s_coef0 0 0" in lines
+    assert any(line.startswith("xsequencer") or "sequencer_logic" in line for line in lines)
+
+    # the first input step is slot 0 of frame 1, on bank B, at the falling edge of that slot
+    points = re.findall(r"([-0-9.e+]+)n ([-0-9.e+]+)", next(line for line in lines if line.startswith("vinp ")))
+    first = next((float(time), float(value)) for time, value in points if float(value) != stimulus.COMMON_MODE)
+    assert first[0] == pytest.approx(blocks.frame_start(1) + 5 + stimulus.EDGE_NS / 2)
+    assert first[1] - stimulus.COMMON_MODE == pytest.approx(stimulus.FULL_RANGE / 2 * blocks.HOLD_PATTERN[1, 0])
+
+
+def test_hold_pattern_primes_bank_a_and_gives_each_bank_every_hadamard_row():
+    pattern = blocks.HOLD_PATTERN
+    assert not np.any(pattern[:blocks.PRIMING_FRAMES])
+    hadamard = np.arange(blocks.PRIMING_FRAMES, blocks.PRIMING_FRAMES + 8)
+    for bank in range(2):
+        rows = pattern[hadamard[hadamard % 2 == bank]]
+        assert rows @ rows.T == pytest.approx(4 * np.eye(4))
+    zero = [frame for frame in range(blocks.PRIMING_FRAMES + 1, pattern.shape[0]) if not np.any(pattern[frame])]
+    assert len(zero) == 3 and len({frame % 2 for frame in zero}) == 1
+
+
+def eq_record(late=0.8, skip=None, extra=None, end_frame=None):
+    frames = blocks.HOLD_PATTERN.shape[0] + 1 if end_frame is None else end_frame
+    time_ns = np.arange(0.0, blocks.frame_start(frames) + 36.0, 0.05)
+    frame = np.zeros_like(time_ns)
+    for number in range(frames + 1):
+        if number != skip:
+            begin = blocks.frame_start(number) + late
+            frame[(time_ns >= begin) & (time_ns < begin + 5)] = 1.8
+    if extra is not None:
+        frame[(time_ns >= extra) & (time_ns < extra + 0.5)] = 1.8
+    return time_ns, frame
+
+
+def test_frame_check_gives_the_eq_delay():
+    assert blocks.check_frames(*eq_record(0.8), 1.8) == pytest.approx(0.8, abs=0.06)
+    assert blocks.check_frames(*eq_record(2.1), 1.8) == pytest.approx(2.1, abs=0.06)
+
+
+@pytest.mark.parametrize("record", [eq_record(skip=3), eq_record(extra=blocks.frame_start(5) + 20), eq_record(late=-1.0),
+                                    eq_record(late=blocks.EQ_LATE_NS + 1), eq_record(end_frame=6),
+                                    (np.arange(0.0, 700.0, 0.05), np.zeros(14000))])
+def test_frame_check_fails_on_a_missing_extra_early_or_late_frame(record):
+    with pytest.raises(MeasureError):
+        blocks.check_frames(*record, 1.8)
+
+
+def hold_record(gain, offset, share, share_offset, droop=-2e-4):
+    """A delay-line record whose holds and lines are flat between events, from known cells."""
+    pattern = blocks.HOLD_PATTERN
+    frames = pattern.shape[0]
+    time_ns = np.arange(0.0, blocks.frame_start(frames + 1) + 1.0, 0.1)
+    record = {"time": 1e-9 * time_ns}
+    for bank, name in enumerate("ab"):
+        for slot in range(4):
+            hold, line = np.zeros_like(time_ns), np.zeros_like(time_ns)
+            for frame in range(bank, frames, 2):
+                held = gain[bank, slot] * stimulus.FULL_RANGE * pattern[frame, slot] + offset[bank, slot]
+                closed = blocks.frame_start(frame) + 10 * (slot + 1)
+                read = blocks.frame_start(frame + 1)
+                hold[time_ns >= closed] = held
+                hold[time_ns >= read + blocks.EQ_NS - blocks.READ_LEAD_NS - 0.25] = held * (1 + droop)
+                if frame >= blocks.PRIMING_FRAMES:
+                    window = (time_ns >= read + 10) & (time_ns < read + 40)
+                    line[window] = share[bank, slot] * held * (1 + droop) + share_offset[bank, slot]
+            record[f"h{name}{slot}"] = hold
+            record[f"l{slot}"] = record.get(f"l{slot}", 0) + line
+    return record
+
+
+CAPACITANCE_LOG = "".join(f"cap_{bank}{slot}{side} = 1.48e-12\n" for bank in "ab" for slot in range(4) for side in "pn")
+
+
+def test_delay_line_fit_recovers_every_cell():
+    rng = np.random.default_rng(4)
+    gain = 0.99 + 0.004 * rng.standard_normal((2, 4))
+    offset = 1e-4 * rng.standard_normal((2, 4))
+    share = 0.7 + 0.01 * rng.standard_normal((2, 4))
+    share_offset = -2e-4 * np.ones((2, 4))
+    fits = blocks.fit_delay_line(hold_record(gain, offset, share, share_offset), CAPACITANCE_LOG)
+    assert fits["gain"] == pytest.approx(gain, abs=1e-9)
+    assert fits["offset"] == pytest.approx(offset, abs=1e-12)
+    assert fits["droop_gain"] == pytest.approx(np.full((2, 4), -2e-4), abs=1e-9)
+    assert np.diagonal(fits["share"], axis1=1, axis2=2) == pytest.approx(share, abs=1e-9)
+    assert fits["share_offset"] == pytest.approx(share_offset, abs=1e-12)
+    assert fits["capacitance"] == pytest.approx(np.full((2, 4, 2), 1.48e-12))
+
+
+def test_delay_line_fit_fails_without_a_capacitance():
+    record = hold_record(np.ones((2, 4)), np.zeros((2, 4)), np.full((2, 4), 0.7), np.zeros((2, 4)))
+    with pytest.raises(MeasureError, match="cap_b3n"):
+        blocks.fit_delay_line(record, CAPACITANCE_LOG.replace("cap_b3n", "cap_b3x"))
