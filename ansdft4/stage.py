@@ -42,14 +42,18 @@ FULL_RANGE_X0 = 2 * stimulus.FULL_RANGE
 # Tolerances of each part's deck: the options and step bound it starts with, then the options from each
 # time on. xtrtol takes the place of trtol once a deck holds the co-simulated logic. Each part was shown
 # by a rerun at TIGHT (design notes, Stage verification cost).
-# The tone deck tightens before the first frame it reads is loaded, because at reltol 1e-4 each floating
-# hold gathers Newton error near 1e-4 of its common mode, which read as isolation near 52 dB at tt.
+# Each deck tightens before the first frame that a fine figure reads is loaded, because at reltol 1e-4
+# each floating hold gathers Newton error near 1e-4 of its common mode: isolation read near 52 dB at tt,
+# and the reload memory of the alternating blocks moved by 0.01% of full range at ss_cold. The function
+# deck is tight over the last constant frames and the alternating blocks.
 LOOSE = "reltol=1e-4 xtrtol=100"
+TIGHTER = "reltol=1e-5 xtrtol=10"
 TONE_READ_NS = 880.0
+FUNCTION_READ_NS = (800.0, 1260.0)
 TOLERANCES = {
-    "function": (LOOSE, None, ()),
+    "function": (LOOSE, None, ((FUNCTION_READ_NS[0], TIGHTER), (FUNCTION_READ_NS[1], LOOSE))),
     "ramp": (LOOSE, None, ()),
-    "tone": (LOOSE, None, ((TONE_READ_NS, "reltol=1e-5 xtrtol=10"),)),
+    "tone": (LOOSE, None, ((TONE_READ_NS, TIGHTER),)),
     "agreement": (LOOSE, None, ()),
 }
 
@@ -375,14 +379,17 @@ def main(argv):
     parser = argparse.ArgumentParser(prog="python3 -m ansdft4.stage")
     parser.add_argument("parts", nargs="*", default=list(stimulus.PARTS))
     parser.add_argument("--logic", choices=LOGIC_FORMS, default="cosim")
-    parser.add_argument("--tight", action="store_true", help="every part at the tighter tolerances of its rerun")
+    pace = parser.add_mutually_exclusive_group()
+    pace.add_argument("--tight", action="store_true", help="every part at the tighter tolerances of its rerun")
+    pace.add_argument("--quick", action="store_true", help="every part at the loose tolerances of its wake-up")
     options = parser.parse_args(argv)
     names = parts_at(options.parts, os.environ.get("SIGNOFF_CORNER", ""))
     folder = run_folder()
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
     if not vdd > 0:
         raise MeasureError("SIGNOFF_VDD is not set")
-    ahead = simulate(names, folder, options.logic, tolerances=TIGHT if options.tight else None)
+    tolerances = TIGHT if options.tight else (LOOSE, None, ()) if options.quick else None
+    ahead = simulate(names, folder, options.logic, tolerances=tolerances)
     report(measure(names, folder, vdd) | {"logic_ahead_ns": ahead})
     return 0
 

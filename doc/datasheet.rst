@@ -130,7 +130,11 @@ Every row of the specification and of the project, at each corner. tt is 1.8 V a
 the ss process at 1.7 V and -40 C with resistors and capacitors high, and ff_hot is the ff process at
 1.9 V and 85 C with resistors and capacitors low. A row with samples is taken over fixed-seed
 mismatch samples at the corners it names. "extracted core" means the transistor stage with the drawn
-matrix simulated from its capacitance extraction and every other block from its schematic. "model"
+matrix simulated from its capacitance extraction and every other block from its schematic, and with
+the sequencer's kit-cell netlist co-simulated in Icarus with the cell delays of the corner's Liberty.
+The co-simulated logic draws no supply current, so the stage's power leaves out the logic's share;
+the sleep testbench runs the logic as kit-cell transistors, and the reruns with the kit cells are in
+the design notes (Stage verification cost). "model"
 means the Python model with its parameters from block runs at the corner. "logic" means the
 sequencer's Icarus and OpenROAD runs. Rows under pending are not met yet, and signoff/pending gives
 each one's reason.
@@ -163,7 +167,7 @@ Curves
 .. figure:: wake_up.png
 
    The five outputs and valid after pd is released at 100 ns, at tt, from the stage's function
-   part.
+   deck.
 
 Drawn core
 ----------

@@ -263,6 +263,35 @@ Stage decks held back by their priority
    at the same niceness). The stage's decks, now the longest jobs of the run by far, run at normal priority from
    the start. A whole run has not been timed since.
 
+Stage verification cost
+   The landed stage deck cost about 2.2 s of one core per simulated nanosecond, so a whole sign-off run
+   took 525 to 661 core-minutes. Each lever was timed alone on the 80 ns window from 300 to 380 ns of
+   the function part at tt, extracted matrix, with ngspice's own analysis time (five to nine runs shared
+   the eight cores):
+
+   ======================================================  ========  ===========  ===========
+   Deck                                                    s per ns  points/ns    ms per iter
+   ======================================================  ========  ===========  ===========
+   kit-cell logic, reltol 1e-5, 0.05 ns bound (landed)     2.49      33.1         19.3
+   the same at reltol 1e-4                                 1.64      22.2         19.3
+   the same without the bound                              1.89      22.7         18.8
+   kit-cell logic, reltol 1e-4, no bound                   0.67      6.5          18.8
+   matrix from its schematic, reltol 1e-5, bound           2.01      33.2         15.6
+   co-simulated logic, reltol 1e-4, no bound               1.59      47.8         10.2
+   co-simulated, reltol 1e-5, bound                        3.27      106.5        9.9
+   co-simulated, reltol 1e-4, no bound, xtrtol 100         0.38      9.6          10.1
+   co-simulated, reltol 1e-5, no bound, xtrtol 100         0.88      22.4         10.4
+   ======================================================  ========  ===========  ===========
+
+   The kit-cell logic lost its state without the bound (below), and co-simulation paid only once
+   xtrtol was set. On whole tone decks at tt with the co-simulated logic: reltol 1e-4 and xtrtol 100
+   throughout took 507 s and read 52.2 dB, the same with a 0.05 ns bound 1076 s and 43.6 dB (more
+   steps gather more Newton error on the holds), and the same tightened to reltol 1e-5 from 880 ns
+   took 718 s and read 61.7 dB, or 1130 s and 75.2 dB with xtrtol 10 as well. The function deck at
+   ss_cold at reltol 1e-4 and xtrtol 100 throughout took 564 s and met the settling check. The stage's
+   decks now run loose through the wake-up, and the tone deck tightens to reltol 1e-5 and xtrtol 10
+   at 880 ns, before the first frame it reads is loaded.
+
 Kit-cell sequencer lost its state at looser tolerances
    With the logic as the kit's cell netlist, the tone part at reltol 1e-4 without a step bound
    stopped reading frames: at tt eq last rose at 1170 ns and the outputs fell to zero while valid
@@ -529,3 +558,27 @@ Delay-line run grew to 8 minutes
    which moved the hold gains by 0.015 to 0.023% together and 0.012% from cell to cell. The run takes
    about 425 s at tt, so the three block runs of one sample take about 8.3 core-minutes, over the
    5 aimed at. Half its time points are restarts at the corners of its PWL phase sources.
+
+Model gain 3.8% high at tt and 12% high at ss_cold
+   The delay-line run opened ideal 5 ns load windows from PWL sources, while the sequencer's windows,
+   through the same phase drivers, open about 2.2 ns after the falling edge and close about 0.9 ns
+   after the rising edge at tt, so they last about 3.7 ns (3.2 ns at ss_cold). The delay-line run is
+   now driven by the co-simulated sequencer through the delay line's own drivers. The sequencer takes
+   its own pd and ready from bench sources, so frame 0 starts on bank A at 30 ns while the bias starts
+   from its operating point, and the run fails unless eq rises within 3 ns of every frame start. The
+   hold gain at tt fell from 1.028 to 0.990, every cell alike within 0.055%. At ss_cold the cells'
+   gains now spread by 0.31% against 0.17%, which the short windows cause.
+
+Frame 0 of the block run was never cleared
+   eq also rises at frame 0, when no bank is read, so bank A's holds were not cleared before they
+   first loaded. Frame 0 loads zero and is not fitted, and the Hadamard frames start on bank B.
+
+Held samples read too early at ss_cold
+   The load windows close up to 1.5 ns after the rising edge at ss_cold, so the fit reads each held
+   sample 4 ns after the edge in place of 2 ns.
+
+Sequencer-driven block run slower than its PWL form
+   The drivers' fast edges force short steps, so the run took 416 to 445 s against 365 s. xtrtol 300
+   brings it to 332 to 340 s with hold gains within 0.019% of a reference at xtrtol 10, where
+   reltol 1e-4 or xtrtol 1000 moved them by 0.8%.
+

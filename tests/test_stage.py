@@ -265,3 +265,12 @@ def test_tone_tightens_before_its_first_frame_read_loads():
     earliest = lead.last - stimulus.FRAME_SLOTS * stage.TONE_FRAMES_USED - 3
     switches = stage.TOLERANCES[stimulus.TONE_PART][2]
     assert switches[0][0] <= stimulus.SLOT_NS * earliest
+
+
+def test_function_is_tight_over_its_settled_and_alternating_frames():
+    _, sections = stimulus.build("function")
+    lead, alternating = sections[0], sections[1]
+    begin, end = [time for time, _ in stage.TOLERANCES["function"][2]]
+    # the last settled frames at any grid offset, and the alternating blocks' last whole frame
+    assert begin <= stimulus.SLOT_NS * (lead.last - stimulus.FRAME_SLOTS * stage.SETTLED_FRAMES - 3)
+    assert end >= stimulus.SLOT_NS * alternating.last
