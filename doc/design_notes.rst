@@ -292,6 +292,29 @@ Stage verification cost
    decks now run loose through the wake-up, and the tone deck tightens to reltol 1e-5 and xtrtol 10
    at 880 ns, before the first frame it reads is loaded.
 
+Co-simulated logic against the kit cells
+   make stage-cells and make stage-tight ran both decks with the logic as kit cells and co-simulated,
+   both at reltol 1e-5, xtrtol 10 and a 0.05 ns bound (about 120 and 80 core-minutes a corner):
+
+   =============================  ===============  ===============
+   Figure                         tt, cells/cosim  ss_cold, cells/cosim
+   =============================  ===============  ===============
+   wake_ns                        465 / 465        605 / 605
+   valid_ns                       585 / 585        725 / 725
+   frame_error_pct                0.199 / 0.198    0.269 / 0.258
+   isolation_db                   84.1 / 81.0      79.3 / 74.6
+   alternating_difference_pct     -0.0076 / -0.0084  -0.035 / -0.043
+   memory_pct                     0.0071 / 0.0088  0.113 / 0.138
+   power_mw                       4.884 / 4.786    3.049 / 2.968
+   gain                           0.789 / 0.775    0.659 / 0.620
+   =============================  ===============  ===============
+
+   Wake, valid and frame error agree within the 10 ns and 0.05% asked. Isolation does not agree within
+   1 dB: both forms read near the tight decks' own floor, and the co-simulated load windows open and
+   close later than the kit cells' (the Liberty delays and half of each bridge's ramp), which also
+   shortens the tracking and moves the gain. The power difference is the logic's own supply current,
+   about 0.1 mW at tt, which the co-simulated logic does not draw (pending stage_cells_isolation).
+
 Kit-cell sequencer lost its state at looser tolerances
    With the logic as the kit's cell netlist, the tone part at reltol 1e-4 without a step bound
    stopped reading frames: at tt eq last rose at 1170 ns and the outputs fell to zero while valid
