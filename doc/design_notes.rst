@@ -296,18 +296,18 @@ Co-simulated logic against the kit cells
    make stage-cells and make stage-tight ran both decks with the logic as kit cells and co-simulated,
    both at reltol 1e-5, xtrtol 10 and a 0.05 ns bound (about 120 and 80 core-minutes a corner):
 
-   =============================  ===============  ===============
-   Figure                         tt, cells/cosim  ss_cold, cells/cosim
-   =============================  ===============  ===============
-   wake_ns                        465 / 465        605 / 605
-   valid_ns                       585 / 585        725 / 725
-   frame_error_pct                0.199 / 0.198    0.269 / 0.258
-   isolation_db                   84.1 / 81.0      79.3 / 74.6
-   alternating_difference_pct     -0.0076 / -0.0084  -0.035 / -0.043
-   memory_pct                     0.0071 / 0.0088  0.113 / 0.138
-   power_mw                       4.884 / 4.786    3.049 / 2.968
-   gain                           0.789 / 0.775    0.659 / 0.620
-   =============================  ===============  ===============
+   ==============================  ====================  ========================
+   Figure                          tt, cells / cosim     ss_cold, cells / cosim
+   ==============================  ====================  ========================
+   wake_ns                         465 / 465             605 / 605
+   valid_ns                        585 / 585             725 / 725
+   frame_error_pct                 0.199 / 0.198         0.269 / 0.258
+   isolation_db                    84.1 / 81.0           79.3 / 74.6
+   alternating_difference_pct      -0.0076 / -0.0084     -0.035 / -0.043
+   memory_pct                      0.0071 / 0.0088       0.113 / 0.138
+   power_mw                        4.884 / 4.786         3.049 / 2.968
+   gain                            0.789 / 0.775         0.659 / 0.620
+   ==============================  ====================  ========================
 
    Wake, valid and frame error agree within the 10 ns and 0.05% asked. Isolation does not agree within
    1 dB: both forms read near the tight decks' own floor, and the co-simulated load windows open and
