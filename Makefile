@@ -76,7 +76,7 @@ build/layout/matrix_lvs.spice: spice/matrix.spice build/xschem/adder.spice
 doc/matrix_layout.png: build/layout/matrix.gds layout/picture.py
 	klayout -zz -r layout/picture.py -rd gds=$< -rd png=$@
 
-STIMULI := $(foreach part,function ramp agreement,benches/stage_$(part).spice)
+STIMULI := $(foreach part,function tone ramp,benches/stage_$(part).spice)
 
 $(STIMULI) &: ansdft4/stimulus.py
 	$(PYTHON) -m ansdft4.stimulus

@@ -42,6 +42,7 @@ FULL_RANGE_X0 = 2 * stimulus.FULL_RANGE
 # Tolerances of each part's deck: the options and step bound it starts with, then the options from each
 # time on. xtrtol takes the place of trtol once a deck holds the co-simulated logic. Each part was shown
 # by a rerun at TIGHT (design notes, Stage verification cost).
+#
 # Each deck tightens before the first frame that a fine figure reads is loaded, because at reltol 1e-4
 # each floating hold gathers Newton error near 1e-4 of its common mode: isolation read near 52 dB at tt,
 # and the reload memory of the alternating blocks moved by 0.01% of full range at ss_cold. The function
@@ -54,7 +55,6 @@ TOLERANCES = {
     "function": (LOOSE, None, ((FUNCTION_READ_NS[0], TIGHTER), (FUNCTION_READ_NS[1], LOOSE))),
     "ramp": (LOOSE, None, ()),
     "tone": (LOOSE, None, ((TONE_READ_NS, TIGHTER),)),
-    "agreement": (LOOSE, None, ()),
 }
 
 # the reruns that show each part's tolerances, and the kit-cell form of the logic, whose ring lost its

@@ -39,7 +39,6 @@ WAKE_CODE = 4
 PARTS = ("function", "tone")
 TONE_PART = "tone"
 RAMP_PART = "ramp"
-AGREEMENT_PART = "agreement"
 
 
 @dataclass(frozen=True)
@@ -65,7 +64,7 @@ def build(part):
     if part == RAMP_PART:
         slots = _constant_slots(RAMP_WAKE_NS)
         sections = [Section("wake", 0, len(slots))]
-    elif part in ("function", AGREEMENT_PART):
+    elif part == "function":
         slots = _constant_slots(RELEASE_NS + LEAD_NS)
         sections = [Section("lead", 0, len(slots))]
     elif part == TONE_PART:
@@ -93,13 +92,7 @@ def build(part):
             slots += _tone(phase, TONE_FRAMES)
             sections.append(Section(f"tone{phase}", start, len(slots)))
 
-    if part == AGREEMENT_PART:
-        for phase in TONE_PHASES:
-            start = len(slots)
-            slots += _tone(phase, 3)
-            sections.append(Section(f"tone{phase}", start, len(slots)))
-
-    if part in ("function", AGREEMENT_PART):
+    if part == "function":
         # two half-scale tones, so the peaks reach full range
         start = len(slots)
         time_us = SLOT_NS * 1e-3 * np.arange(TWO_TONE_FRAMES * FRAME_SLOTS)
@@ -181,7 +174,7 @@ def stimulus_path(part):
 
 
 def main():
-    for part in (*PARTS, RAMP_PART, AGREEMENT_PART):
+    for part in (*PARTS, RAMP_PART):
         stimulus_path(part).write_text(spice_text(part))
     return 0
 

@@ -6,16 +6,15 @@ import pytest
 from ansdft4 import stimulus
 
 
-@pytest.mark.parametrize("part", [*stimulus.PARTS, stimulus.RAMP_PART, stimulus.AGREEMENT_PART])
+@pytest.mark.parametrize("part", [*stimulus.PARTS, stimulus.RAMP_PART])
 def test_committed_stimulus_is_current(part):
     assert stimulus.stimulus_path(part).read_text() == stimulus.spice_text(part)
 
 
 def test_sections_and_codes():
-    names = {part: [section.name for section in stimulus.build(part)[1]] for part in (*stimulus.PARTS, stimulus.AGREEMENT_PART)}
+    names = {part: [section.name for section in stimulus.build(part)[1]] for part in stimulus.PARTS}
     assert names == {"function": ["lead", "alternating", "random", "two_tone"],
-                     "tone": ["tone0", "tone180", "tone90", "tone270"],
-                     "agreement": ["lead", "tone0", "tone180", "tone90", "tone270", "two_tone"]}
+                     "tone": ["tone0", "tone180", "tone90", "tone270"]}
     slots, sections = stimulus.build("function")
     assert np.max(np.abs(slots)) <= 1.0
     random = sections[2]
@@ -44,7 +43,7 @@ def test_parts_start_from_release():
 
 
 def test_two_tones_reach_full_range():
-    slots, sections = stimulus.build(stimulus.AGREEMENT_PART)
+    slots, sections = stimulus.build("function")
     two_tone = slots[sections[-1].first:sections[-1].last]
     assert np.max(np.abs(two_tone)) == pytest.approx(1.0)
     assert np.max(np.abs(slots)) <= 1.0
