@@ -40,26 +40,24 @@ TONE_FRAMES_USED = 2
 FULL_RANGE_X0 = 2 * stimulus.FULL_RANGE
 
 # Tolerances of each part's deck: the options and step bound it starts with, then the options from each
-# time on. xtrtol takes the place of trtol once a deck holds the co-simulated logic. Each part was shown
-# by a rerun at TIGHT (design notes, Stage verification cost).
+# time on. xtrtol takes the place of trtol once a deck holds the co-simulated logic (design notes, Stage
+# verification cost).
 #
-# Each deck tightens before the first frame that a fine figure reads is loaded, because at reltol 1e-4
-# each floating hold gathers Newton error near 1e-4 of its common mode: isolation read near 52 dB at tt,
-# and the reload memory of the alternating blocks moved by 0.01% of full range at ss_cold. The function
-# deck is tight over the last constant frames and the alternating blocks.
+# At reltol 1e-4 each floating hold gathers Newton error near 1e-4 of its common mode, up to 0.5% of a
+# held sample, which is as large as the wake-up criterion. The function deck, whose wake-up, settling
+# check, reload memory and frame error read frames from the release on, runs tight throughout. The tone
+# deck runs loose through the wake-up and tightens before the first frame it reads is loaded, which
+# gives 75 dB at tt against 81 dB at TIGHT. The ramp part reads only when valid rises against when its
+# outputs settle.
 LOOSE = "reltol=1e-4 xtrtol=100"
 TIGHTER = "reltol=1e-5 xtrtol=10"
+TIGHT = (TIGHTER, "0.05n", ())
 TONE_READ_NS = 880.0
-FUNCTION_READ_NS = (800.0, 1260.0)
 TOLERANCES = {
-    "function": (LOOSE, None, ((FUNCTION_READ_NS[0], TIGHTER), (FUNCTION_READ_NS[1], LOOSE))),
+    "function": TIGHT,
     "ramp": (LOOSE, None, ()),
     "tone": (LOOSE, None, ((TONE_READ_NS, TIGHTER),)),
 }
-
-# the reruns that show each part's tolerances, and the kit-cell form of the logic, whose ring lost its
-# bit at reltol 1e-4 without a step bound
-TIGHT = ("reltol=1e-5 xtrtol=10", "0.05n", ())
 
 RECORD = """let x0 = v(x0p) - v(x0n)
 let x1r = v(x1rp) - v(x1rn)

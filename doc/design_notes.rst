@@ -288,9 +288,11 @@ Stage verification cost
    throughout took 507 s and read 52.2 dB, the same with a 0.05 ns bound 1076 s and 43.6 dB (more
    steps gather more Newton error on the holds), and the same tightened to reltol 1e-5 from 880 ns
    took 718 s and read 61.7 dB, or 1130 s and 75.2 dB with xtrtol 10 as well. The function deck at
-   ss_cold at reltol 1e-4 and xtrtol 100 throughout took 564 s and met the settling check. The stage's
-   decks now run loose through the wake-up, and the tone deck tightens to reltol 1e-5 and xtrtol 10
-   at 880 ns, before the first frame it reads is loaded.
+   ss_cold at reltol 1e-4 and xtrtol 100 throughout took 564 s and met the settling check, but its
+   reload memory read -0.052% against -0.043% at the tight tolerances, more than a tenth of the
+   row's margin. The tone deck now runs loose through the wake-up and tightens to reltol 1e-5 and
+   xtrtol 10 at 880 ns, before the first frame it reads is loaded, and the function deck runs at
+   reltol 1e-5, xtrtol 10 and the 0.05 ns bound throughout (see Wake-up read from loose frames).
 
 Co-simulated logic against the kit cells
    make stage-cells and make stage-tight ran both decks with the logic as kit cells and co-simulated,
@@ -314,6 +316,14 @@ Co-simulated logic against the kit cells
    close later than the kit cells' (the Liberty delays and half of each bridge's ramp), which also
    shortens the tracking and moves the gain. The power difference is the logic's own supply current,
    about 0.1 mW at tt, which the co-simulated logic does not draw (pending stage_cells_isolation).
+
+Wake-up read from loose frames
+   A function deck loose until 800 ns and tight from there gave wake-up at 505 ns (tt), 765 ns
+   (ss_cold) and 775 ns (ff_hot), and at ss_cold and ff_hot valid rose before it, so the stage
+   command failed (clean-clone CI of 8eeb976). The frames before 800 ns carried up to 0.5% of Newton
+   error, as large as the wake-up criterion, against settled values read at the tight tolerances. The
+   same deck at the tight tolerances throughout gives 465 and 605 ns at tt and ss_cold, as the kit-cell
+   logic does, and the function deck now runs tight throughout, at about 40 core-minutes a corner.
 
 Kit-cell sequencer lost its state at looser tolerances
    With the logic as the kit's cell netlist, the tone part at reltol 1e-4 without a step bound

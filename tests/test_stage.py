@@ -267,10 +267,6 @@ def test_tone_tightens_before_its_first_frame_read_loads():
     assert switches[0][0] <= stimulus.SLOT_NS * earliest
 
 
-def test_function_is_tight_over_its_settled_and_alternating_frames():
-    _, sections = stimulus.build("function")
-    lead, alternating = sections[0], sections[1]
-    begin, end = [time for time, _ in stage.TOLERANCES["function"][2]]
-    # the last settled frames at any grid offset, and the alternating blocks' last whole frame
-    assert begin <= stimulus.SLOT_NS * (lead.last - stimulus.FRAME_SLOTS * stage.SETTLED_FRAMES - 3)
-    assert end >= stimulus.SLOT_NS * alternating.last
+def test_function_runs_tight_from_its_release():
+    options, bound, switches = stage.TOLERANCES["function"]
+    assert (options, bound, switches) == stage.TIGHT and "reltol=1e-5" in options
