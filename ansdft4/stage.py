@@ -319,6 +319,18 @@ def tone_power_mw(part, vdd):
     return -current * vdd * 1e3
 
 
+def read_frames(part):
+    """The valid frames of a part whose first sample loads after its deck has tightened: the tone deck's
+    frames during its loose wake-up carry Newton error near the figures they would feed."""
+    frames = part.valid_frames()
+    switches = TOLERANCES.get(part.name, TIGHT)[2]
+    tight_from = switches[-1][0] if switches and switches[-1][1] == TIGHTER else 0.0
+    frames = frames[part.first_slot[frames] * stimulus.SLOT_NS >= tight_from]
+    if frames.size == 0:
+        raise MeasureError(f"no valid frame of the {part.name} part loads at the tight tolerances")
+    return frames
+
+
 def measure(names, folder, vdd):
     """Figures of the stage from the records of the parts named."""
     figures = {}
@@ -334,8 +346,8 @@ def measure(names, folder, vdd):
         _, wake_time, first_valid = settled["function"]
         figures |= {"wake_ns": wake_time, "valid_ns": first_valid, "valid_spare_ns": first_valid - wake_time}
 
-    # one gain over every valid frame of every part
-    valid = {name: part.valid_frames() for name, part in parts.items()}
+    # one gain over every valid frame of every part that its deck loads at the tight tolerances
+    valid = {name: read_frames(part) for name, part in parts.items()}
     measured = np.concatenate([part.values[valid[name]] for name, part in parts.items()])
     ideal = np.concatenate([part.ideal[valid[name]] for name, part in parts.items()])
     error, gain = frame_error_pct(measured, ideal, FULL_RANGE_X0)

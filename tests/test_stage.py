@@ -270,3 +270,11 @@ def test_tone_tightens_before_its_first_frame_read_loads():
 def test_function_runs_tight_from_its_release():
     options, bound, switches = stage.TOLERANCES["function"]
     assert (options, bound, switches) == stage.TIGHT and "reltol=1e-5" in options
+
+def test_frame_error_reads_the_tone_deck_once_it_is_tight(records):
+    part = stage.Part(stimulus.TONE_PART, records, VDD)
+    read = stage.read_frames(part)
+    assert read.size and np.all(part.first_slot[read] * stimulus.SLOT_NS >= stage.TONE_READ_NS)
+    assert np.all(np.isin(read, part.valid_frames()))
+    every = stage.read_frames(stage.Part("function", records, VDD))
+    assert np.array_equal(every, stage.Part("function", records, VDD).valid_frames())
