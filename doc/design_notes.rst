@@ -324,6 +324,9 @@ Wake-up read from loose frames
    error, as large as the wake-up criterion, against settled values read at the tight tolerances. The
    same deck at the tight tolerances throughout gives 465 and 605 ns at tt and ss_cold, as the kit-cell
    logic does, and the function deck now runs tight throughout, at about 40 core-minutes a corner.
+   The tone deck's valid frames before its tolerance switch read frame errors of 0.44% (ss_cold) and
+   0.64% (ff_hot) against 0.12% and 0.28% after it, so frame error reads only the frames that a deck
+   loads at its tight tolerances; the tone frames before the switch repeat tone0, which is read after it.
 
 Kit-cell sequencer lost its state at looser tolerances
    With the logic as the kit's cell netlist, the tone part at reltol 1e-4 without a step bound
