@@ -262,7 +262,8 @@ The last column says whether that test has run, and where.
        which must agree before the figure is printed.
      - Testbench ``agreement`` at two samples a corner; a run with seed 3 in which four decks drew
        equal values and one more device ahead of the bias changed every draw.
-     - See the README's results for the run.
+     - Run (clean-clone CI of 8eeb976, extracted matrix): 0.52 and 0.26 dB at tt, 1.16 and 0.98 dB
+       at ff_hot, met; 5.39 and 3.57 dB at ss_cold, unmet (pending). Every deck drew the same values.
    * - DR24
      - CI did not fit: each stage deck took 81 to 86 core-minutes and a whole run 525 to 661.
      - serious
