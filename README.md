@@ -85,8 +85,8 @@ The project's own rows hold cases from the design review:
 
 The drawn matrix is judged alone in signoff/matrix.toml: zero DRC errors in KLayout and Magic, an
 LVS match, and its lane leakage on the extracted netlist (at least 55 dB, a share of the 40 dB that
-leaves most of it to mismatch and tracking) above 130 dB at every corner. The outputs are 0.79 (tt),
-0.66 (ss_cold) and 0.84 (ff_hot) of the half transform (one fitted gain, from the stage testbench).
+leaves most of it to mismatch and tracking) above 130 dB at every corner. The outputs are 0.775 (tt), 0.620 (ss_cold) and 0.833 (ff_hot) of the half transform (one fitted
+gain, from the stage testbench with the logic co-simulated; 0.789 and 0.659 with the logic as kit cells).
 Power is specified at tt only. Every figure of a
 `make check` run is also in `build/signoff/ansdft4/report.json`, and doc/crossed_corners.rst holds
 the block testbenches at four crossed corners.
