@@ -168,3 +168,13 @@ def test_bench_without_records_fails_without_figure(bench, capsys, text, code, w
     printed = capsys.readouterr()
     assert "agreement_db" not in printed.out
     assert words in printed.err
+
+
+def test_transistor_deck_must_draw_what_the_block_runs_drew():
+    printed = "draw_switch = 1e-3\ndraw_pair = 2e-3\ndraw_weight = 3e-3\ndraw_follower = 4e-3\n"
+    drawn = {"switch": 1e-3, "pair": 2e-3, "weight": 3e-3, "follower": 4e-3}
+    agreement.check_draws(printed, drawn)
+    with pytest.raises(MeasureError, match="other values"):
+        agreement.check_draws(printed, drawn | {"pair": 2.5e-3})
+    with pytest.raises(MeasureError):
+        agreement.check_draws(printed.replace("draw_weight = 3e-3\n", ""), drawn)
