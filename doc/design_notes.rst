@@ -328,6 +328,26 @@ Wake-up read from loose frames
    0.64% (ff_hot) against 0.12% and 0.28% after it, so frame error reads only the frames that a deck
    loads at its tight tolerances; the tone frames before the switch repeat tone0, which is read after it.
 
+Verification budget missed
+   The clean-clone CI of 8eeb976 printed these core-minutes (tools/bench_times.py) against the budget:
+
+   ======================  ============  ======
+   Testbenches             core-minutes  budget
+   ======================  ============  ======
+   stage                   108           120
+   agreement               163           90
+   model                   47            20
+   offset and weight       140           45
+   every other             28            25
+   all                     485           300
+   ======================  ============  ======
+
+   The run took 75 minutes on 8 cores. Its function deck was loose before 800 ns, and the function deck
+   now runs tight throughout, which adds about 75 core-minutes to the stage. The offset run stays at
+   reltol 1e-5: at 1e-4 it took 2.2 times less time, but two samples' offsets moved by up to 0.17 mV.
+   Each agreement sample takes about 20 core-minutes for its tone deck and 7 for its block runs. Not
+   mended (pending ci_time).
+
 Kit-cell sequencer lost its state at looser tolerances
    With the logic as the kit's cell netlist, the tone part at reltol 1e-4 without a step bound
    stopped reading frames: at tt eq last rose at 1170 ns and the outputs fell to zero while valid
