@@ -12,11 +12,8 @@ set_false_path -from [get_ports {pd ready}]
 set_input_delay 5 -clock clk [get_ports {coef*}]
 set_input_transition 0.2 [all_inputs]
 
-# every phase and flag settles within 3 ns of the edge that moves it
+# every phase and flag settles within 3 ns of the edge that moves it; eq follows the clock pin
+# itself, and its gate input changes only at the falling edge
 set_output_delay 2 -clock clk [all_outputs]
-set_output_delay 2 -clock clk -clock_fall -add_delay [get_ports {sel* valid}]
-
-# The load phases and eq are gated by the clock level, so what the rising edge sends into them
-# is masked until the falling edge, and must settle by then rather than within 3 ns.
-set_output_delay 0 -clock clk -clock_fall -add_delay [get_ports {ld_a* ld_b* eq}]
+set_output_delay 2 -clock clk -clock_fall -add_delay [get_ports {sel* valid ld_a* ld_b*}]
 set_load 0.02 [all_outputs]

@@ -15,19 +15,21 @@ module sequencer #(
 );
 
   logic       clock;
+  logic       clock_window;
   logic       hold;
   logic [1:0] release_sync;
   logic       run;
   logic [7:0] ring;
+  logic [7:0] ring_window;
   logic [7:0] ring_late;
   logic       active;
   logic [3:0] frames;
   logic       frame_start;
-  (* keep *) logic load_window;  // one window gate shared by all eight load pulses
 
   // static gate: no flip-flop sees a clock edge in power-down
-  assign clock = clk & ~pd;
-  assign hold  = pd | ~ready;
+  assign clock        = clk & ~pd;
+  assign hold         = pd | ~ready;
+  assign clock_window = clk & ~hold;
 
   // reset asserts at once and releases on the second edge
   always_ff @(posedge clock or posedge hold)
@@ -67,6 +69,13 @@ module sequencer #(
       end
     end
 
+  // A copy of the ring that drives the load gates alone, so every window sees one load. It
+  // has a clock gate of its own, stopped while the sequencer is held, so the main clock
+  // carries no more flip-flops, and it resets to zero, so all eight are the same flip-flop.
+  always_ff @(posedge clock_window or negedge run)
+    if (!run) ring_window <= 8'b0;
+    else ring_window <= {ring[6:0], ring[7]};
+
   // Read the bank that is not loading, switched at the falling edge of slot 0. Every load
   // window opens from a flip-flop on the same falling edge, so the window of slot 0 cannot
   // open ahead of the read phase that it follows; the break before make is then the phase
@@ -86,12 +95,13 @@ module sequencer #(
       end
     end
 
-  // Half-slot phases are gated by the clock level itself. Each ring bit changes only while
-  // the clock term holds the gate closed, so the pulses have no glitch, and the load
-  // pulse ends on the rising edge that is the sampling instant. eq takes its window from
-  // the falling edges, because the slot 0 bit is still high just after the edge that ends slot 0.
-  assign eq           = frame_start & clock;
-  assign load_window  = active & ~clock;
-  assign {ld_b, ld_a} = ring & ring_late & {8{load_window}};
+  // A load pulse opens with its falling-edge flip-flop and closes with its rising-edge copy,
+  // so both of its edges come a clock-to-output delay after the clock edge and the window
+  // lasts half a slot at the gate. Only one input of each gate changes at a time, so the
+  // pulses have no glitch. eq takes its window from the falling edges, because the slot 0
+  // bit is still high just after the edge that ends slot 0, and its rising edge from the clock
+  // pin, ahead of the gated clock's load; frame_start is low in power-down.
+  assign eq           = frame_start & clk;
+  assign {ld_b, ld_a} = ring_window & ring_late;
 
 endmodule
