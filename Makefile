@@ -10,7 +10,7 @@ NETLISTS := $(LEAF_CELLS:%=build/xschem/%.spice)
 SEQUENCER_PORTS := clk pd ready coef0 coef1 coef2 ld_a0 ld_a1 ld_a2 ld_a3 ld_b0 ld_b1 ld_b2 ld_b3 \
 	rd_a rd_b eq sel0 sel1 sel2 sel3 valid vdd vss
 
-.PHONY: all netlists stimulus test check demo stage-tight stage-cells crossed clean layout sequencer-bench reset-test flow datasheet \
+.PHONY: all netlists stimulus test check demo stage-tight stage-cells offset-tight crossed clean layout sequencer-bench reset-test flow datasheet \
 	cosim cosim-check
 
 all: netlists build/sequencer.spice build/layout/matrix.gds build/layout/matrix_lvs.spice cosim
@@ -102,6 +102,10 @@ stage-tight stage-cells: all
 	for corner in $(STAGE_RERUN_CORNERS); do \
 		signoff sim tools/stage_reruns.toml $(subst -,_,$@) --corner $$corner --out build/$@/$$corner & \
 	done; wait
+
+# the offset testbench at ten times its tolerance, 20 samples at ss_cold; outside CI, about two core-hours
+offset-tight: all
+	signoff sim tools/stage_reruns.toml offset_tight --corner ss_cold --out build/offset-tight
 
 # block testbenches at the corners beyond the locked three, outside CI
 CROSSED_BENCHES := bias track phase hold weight offset sleep noise

@@ -59,6 +59,15 @@ def read_edges(path):
     return edges
 
 
+def clock_lines(vdd, first_edge_ns, slot_ns, edge_ns):
+    """The testbench clock: two ramps of half the edge in series, so that every crossing of half the supply is a
+    breakpoint, because the co-simulated logic reads its clock only at the solver's time points."""
+    ramp, half = edge_ns / 2, vdd / 2
+    pulse = f"{ramp:g}n {ramp:g}n {slot_ns / 2 - ramp:g}n {slot_ns:g}n"
+    return [f"vclka clksrc clkmid pulse(0 {half:.6g} {first_edge_ns - ramp:g}n {pulse})",
+            f"vclkb clkmid 0 pulse(0 {half:.6g} {first_edge_ns:g}n {pulse})"]
+
+
 def sequencer_lines(process, vdd):
     """Deck lines for the co-simulated sequencer at a process corner: its models and its subcircuit."""
     corner = liberty_corner(process)

@@ -33,12 +33,20 @@ TWO_TONE_MHZ = (25.0, 10.0)
 TAIL_SLOTS = 8
 WAKE_CODE = 4
 
+# offset part: zero frames while the holds and read lines settle from the operating point, the pattern
+# on both banks at code 4, then a zero frame and a pattern frame at each of codes 1 to 3 for W
+OFFSET_LEAD_NS = 480.0
+OFFSET_PATTERN = (1.0, -0.5, -0.25, 0.5)
+OFFSET_PATTERN_FRAMES = 2
+OFFSET_W_CODES = (1, 2, 3)
+
 # The function part holds the wake-up lead, the reloads, every code and two half-scale tones; the tone part
 # runs the 25 MHz tone from its release, so its first phase doubles as its lead. The ramp part powers up with
 # pd low at ss_cold.
 PARTS = ("function", "tone")
 TONE_PART = "tone"
 RAMP_PART = "ramp"
+OFFSET_PART = "offset"
 
 
 @dataclass(frozen=True)
@@ -46,6 +54,7 @@ class Section:
     name: str
     first: int
     last: int
+    code: int | None = None
 
 
 def _constant_slots(duration_ns):
@@ -70,6 +79,14 @@ def build(part):
     elif part == TONE_PART:
         slots = _tone(TONE_PHASES[0], int((RELEASE_NS + TONE_LEAD_NS) / SLOT_NS) // FRAME_SLOTS)
         sections = [Section(f"tone{TONE_PHASES[0]}", 0, len(slots))]
+    elif part == OFFSET_PART:
+        slots = [0.0] * int(OFFSET_LEAD_NS / SLOT_NS)
+        sections = [Section("lead", 0, len(slots), WAKE_CODE)]
+        for name, code, values in [("pattern4", WAKE_CODE, OFFSET_PATTERN * OFFSET_PATTERN_FRAMES),
+                                   *[(f"{kind}{code}", code, pattern) for code in OFFSET_W_CODES
+                                     for kind, pattern in (("zero", (0.0,) * FRAME_SLOTS), ("pattern", OFFSET_PATTERN))]]:
+            sections.append(Section(name, len(slots), len(slots) + len(values), code))
+            slots += list(values)
     else:
         raise ValueError(f"no stage part {part!r}")
 
@@ -110,14 +127,17 @@ def slot_start_ns(k):
 
 
 def code_at(time_ns, sections):
-    """The coefficient code on the pins: 0 to 7 across the random frames, WAKE_CODE elsewhere."""
-    random = next((section for section in sections if section.name == "random"), None)
-    if random is None:
+    """The coefficient code on the pins for the frame loaded before time_ns: the code of its section, 0 to 7
+    across the random frames, WAKE_CODE elsewhere. The pins change 2.5 slots into the loading frame and are
+    registered at the edge that starts its read, and both times name the same frame."""
+    loaded = FRAME_SLOTS * math.floor((time_ns - slot_start_ns(2)) / (FRAME_SLOTS * SLOT_NS))
+    section = next((section for section in sections if section.first <= loaded < section.last), None)
+    if section is None:
         return WAKE_CODE
-    begin = slot_start_ns(random.first) + 2 * SLOT_NS
-    frame = math.floor((time_ns - begin) / (FRAME_SLOTS * SLOT_NS))
-    if 0 <= frame < 8:
-        return frame
+    if section.code is not None:
+        return section.code
+    if section.name == "random" and (loaded - section.first) // FRAME_SLOTS < 8:
+        return (loaded - section.first) // FRAME_SLOTS
     return WAKE_CODE
 
 
@@ -127,12 +147,12 @@ def code_changes_ns(part):
     return np.arange(SLOT_NS * 2.5, slot_start_ns(len(slots)), FRAME_SLOTS * SLOT_NS)
 
 
-def _pwl(name, plus, minus, points, level=lambda value: f"{value:.6g}"):
+def pwl(name, plus, minus, points, level=lambda value: f"{value:.6g}"):
     body = " ".join(f"{time:.7g}n {level(value)}" for time, value in points)
     return f"{name} {plus} {minus} pwl({body})"
 
 
-def _steps(values_at):
+def steps(values_at):
     points = []
     for time, value in values_at:
         if points and value == points[-1][1]:
@@ -141,6 +161,26 @@ def _steps(values_at):
             points.append((time - EDGE_NS / 2, points[-1][1]))
         points.append((time + EDGE_NS / 2 if points else 0.0, value))
     return points
+
+
+def input_lines(slots, plus="srcp", minus="srcn"):
+    """The differential input, each slot's sample from the falling clock edge inside its slot."""
+    lines = []
+    for name, node, sign in (("vinp", plus, 1), ("vinn", minus, -1)):
+        values = [(slot_start_ns(k), COMMON_MODE + sign * FULL_RANGE * value / 2) for k, value in enumerate(slots)]
+        lines.append(pwl(name, node, "0", steps(values)))
+    return lines
+
+
+def code_lines(part, node="coefsrc"):
+    """The coefficient pins, changed between clock edges so that each frame start sees one code."""
+    slots, sections = build(part)
+    changes = [0.0, *code_changes_ns(part)]
+    lines = []
+    for bit in range(3):
+        values = [(time, ((code_at(time + 1, sections) >> bit) & 1)) for time in changes]
+        lines.append(pwl(f"vcoef{bit}", f"{node}{bit}", "0", steps(values), lambda value: "{vdd}" if value else "0"))
+    return lines
 
 
 def spice_text(part):
@@ -155,17 +195,9 @@ def spice_text(part):
         lines.append("vsupply vdd 0 {vdd}")
         lines.append(f"vpd pdsrc 0 pwl(0 {{vdd}} {RELEASE_NS - EDGE_NS / 2:g}n {{vdd}} {RELEASE_NS + EDGE_NS / 2:g}n 0)")
 
-    for side, sign in (("p", 1), ("n", -1)):
-        values = [(slot_start_ns(k), COMMON_MODE + sign * FULL_RANGE * value / 2) for k, value in enumerate(slots)]
-        lines.append(_pwl(f"vin{side}", f"src{side}", "0", _steps(values)))
-
-    # codes change between clock edges, so each frame start sees one code
-    end = slot_start_ns(len(slots))
-    changes = [0.0, *code_changes_ns(part)]
-    for bit in range(3):
-        values = [(time, ((code_at(time + 1, sections) >> bit) & 1)) for time in changes]
-        lines.append(_pwl(f"vcoef{bit}", f"coefsrc{bit}", "0", _steps(values), lambda value: "{vdd}" if value else "0"))
-    lines.append(f".param stop_ns={end:g}")
+    lines += input_lines(slots)
+    lines += code_lines(part)
+    lines.append(f".param stop_ns={slot_start_ns(len(slots)):g}")
     return "\n".join(lines) + "\n"
 
 

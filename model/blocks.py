@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from ansdft4 import stimulus
-from ansdft4.logic import sequencer_lines
+from ansdft4.logic import clock_lines, sequencer_lines
 from ansdft4.stage import SPICE_ERROR, check_reversals, has_drawn_matrix, reversals
 from ansdft4.measure import MeasureError, rising_edges, sample
 from ansdft4.record import read_columns
@@ -22,6 +22,7 @@ from .parameters import CODES, Parameters
 
 ROOT = Path(__file__).resolve().parent.parent
 HERE = Path(__file__).resolve().parent
+BENCHES = ROOT / "benches"
 
 SLOT_NS = stimulus.SLOT_NS
 FRAME_NS = stimulus.FRAME_SLOTS * SLOT_NS
@@ -119,8 +120,8 @@ def deck_text(title, bodies, stimulus_lines, stop_ns):
     lines.append(f'.include "{ROOT / "spice/delay_line.spice"}"')
     if not has_drawn_matrix(netlist):
         lines.append(f'.include "{ROOT / "spice/matrix.spice"}"')
-    lines += [f'.include "{HERE / STAGE_BLOCKS}"', "vsupply vdd 0 {vdd}", f".param stop_time={stop_ns:.6g}n", *stimulus_lines]
-    lines += [f'.include "{HERE / body}"' for body in bodies]
+    lines += [f'.include "{BENCHES / STAGE_BLOCKS}"', "vsupply vdd 0 {vdd}", f".param stop_time={stop_ns:.6g}n", *stimulus_lines]
+    lines += [f'.include "{(BENCHES if body == SEQUENCER else HERE) / body}"' for body in bodies]
     lines += [*draw_lines(netlist), ".end"]
     return "\n".join(lines) + "\n"
 
@@ -152,15 +153,6 @@ def frame_start(frame):
     return first_frame_ns() + FRAME_NS * frame
 
 
-def clock_lines(vdd):
-    """The stage testbench's clock: two 0.1 ns ramps in series, so that every crossing of half the supply is a
-    breakpoint, because the co-simulated logic reads its clock only at the solver's time points."""
-    ramp, half = EDGE_NS / 2, vdd / 2
-    pulse = f"{ramp:g}n {ramp:g}n {SLOT_NS / 2 - ramp:g}n {SLOT_NS:g}n"
-    return [f"vclka clksrc clkmid pulse(0 {half:.6g} {FIRST_EDGE_NS - ramp:g}n {pulse})",
-            f"vclkb clkmid 0 pulse(0 {half:.6g} {FIRST_EDGE_NS:g}n {pulse})"]
-
-
 def sequencer_edges_ns(stop_ns):
     """Every time at which an input of the sequencer crosses half the supply."""
     clock = np.arange(FIRST_EDGE_NS, stop_ns + SLOT_NS / 2, SLOT_NS / 2)
@@ -180,7 +172,7 @@ def delay_line_stimulus(vdd, process):
         steps.append((frame_start(frames) + SLOT_NS / 2, COMMON_MODE))
         lines.append(pwl(f"vin{side}", f"src{side}", "0", steps))
 
-    lines += clock_lines(vdd)
+    lines += clock_lines(vdd, FIRST_EDGE_NS, SLOT_NS, EDGE_NS)
     lines.append(pwl("vseq_pd", "s_seq_pd", "0", [(0.0, vdd), (SEQUENCER_PD_NS, 0.0)]))
     lines.append(pwl("vseq_ready", "s_seq_ready", "0", [(0.0, 0.0), (SEQUENCER_READY_NS, vdd)]))
     lines += [f"vcoef{bit} s_coef{bit} 0 {level(vdd, stimulus.WAKE_CODE >> bit & 1):.6g}" for bit in range(3)]
