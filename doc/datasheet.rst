@@ -112,8 +112,8 @@ Timing
 ------
 
 A frame is loaded into one bank while the other bank is read. Each load window runs from the falling
-clock edge in its slot to the rising edge that ends the slot, and that rising edge is the sampling
-instant. The bank just read and the read lines are equalised from the rising edge that starts a
+clock edge in its slot to the rising edge that ends the slot, both of its edges a flip-flop's delay
+behind the clock, and its end is the sampling instant. The bank just read and the read lines are equalised from the rising edge that starts a
 frame to the falling edge of slot 0, and the other bank is then read until the next frame. The
 outputs are taken at the falling edge in slot 3, one frame and 3.5 slots after the frame's first
 sample. valid and the coefficient select change at the rising edge that starts a frame.

@@ -104,6 +104,16 @@ vcm from vdd/2 has no margin
    nfet_01v8 diode near its zero temperature coefficient, so the diode's process shift cancels the
    supply shift.
 
+Ready never rose in one mismatch sample at ss_cold
+   The offset testbench, first built on the stage's own release, found the sequencer never started
+   in mismatch sample 18 at ss_cold. The bias testbench with the same seed, whose bias is the first
+   block as in the stage and so draws the same values, shows the bias current settled (175 ns) and
+   ready never rising. Over the other 19 locked samples ready rose 197 to 608 ns after release at ss_cold,
+   and at tt and ff_hot every sample rose after the current, with margins of at least 101 and 73 ns.
+   The comparator's trip point lies too close to the final current for the mismatch of its small
+   devices at ss_cold. Not mended; it stands in signoff/pending, and the offset testbench takes the
+   sequencer's ready from a bench source.
+
 Matrix, weight unit and followers
 ---------------------------------
 
@@ -418,6 +428,27 @@ Offset of the Re X(1), Im X(1), Re X(2) and W lanes
    Taking the 15% off every lane needs larger pairs or tails, or the idle pairs' tails switched off,
    each a change to the drawn matrix, and is left open.
 
+Offset referred by the testbench's own gain
+   The offset testbench drove the load phases from ideal 4.8 ns pulses, whose windows at the
+   switches last longer than those of the sequencer and its drivers, so its gain per sample read 3%
+   (tt), 12% (ss_cold) and 9% (ff_hot) above the stage's, and every offset it referred to the input
+   read low by as much. The locked offset rows name no corner, so they ran at tt alone. The
+   testbench now instantiates the stage's blocks in the stage's order with the co-simulated
+   sequencer, which takes its pd and ready from bench sources while the bias starts from its
+   operating point, and fits each lane as gain times the ideal transform plus offset, so the offset
+   is referred by the stage's own gain (0.3875 per sample at tt and 0.311 at ss_cold, as the stage
+   testbench gives). The project row offset_x0_corners judges the Re X(0) lane at ss_cold and
+   ff_hot. On the extracted matrix and the locked seeds, Re X(0) read 3.56 mV at ss_cold before the
+   load windows below were lengthened, and Re X(1), Im X(1), Re X(2) and W 4.74 to 5.35 mV.
+
+Zero frames moved for 400 ns after the operating point
+   Under mismatch the zero frames of the offset testbench drifted by up to 0.2 mV at the output over
+   the first 300 ns, with a time constant near 70 ns, while the floating holds and read lines left
+   their operating-point levels. Initial conditions at the common mode on those nodes did not
+   shorten it. The lead runs 480 ns, and the testbench fails unless each zero frame it reads agrees
+   within 0.1 mV with the frame of the same bank 80 ns before. At the loose tolerance the frames of
+   one bank scatter by up to 0.05 mV at ff_hot, so a bound of 0.01 mV failed half the samples there.
+
 Weight error at the corners with the real bias cell
    The bias cell's current moves over the corners as a constant-gm reference does, while the weight
    units sat in moderate inversion at another current density and source voltage than the bias core,
@@ -549,6 +580,35 @@ Frames from banks A and B differed by 0.3% at ss_cold
    0.030%.
 
 
+Load windows closed by the clock level, short at ss_cold
+   A load pulse opened from its falling-edge flip-flop, 1.75 ns after the falling edge at ss_cold,
+   but closed on the clock level 0.7 ns after the rising edge, so it lasted 3.7 ns at the gate and
+   2.7 ns at the switch. Tracking through the 500 ohm source then took 83% of a sample at ss_cold
+   against 100% at tt, and every lane's offset referred to the input rose by that share. Each pulse
+   now closes from a rising-edge copy of the ring that drives its gate alone, on a clock gate of its
+   own, so both edges come a clock-to-output delay after their clock edges. At ss_cold the window
+   lasts 4.6 ns at the gate and 3.75 ns at the switch, and the offset testbench's gain per sample
+   rose from 0.311 to 0.341 there, and by 1 to 2% at tt and ff_hot. The window still opens a phase
+   driver's break-before-make after the read phases change. In the flow the closing edge meets the
+   3 ns output budget, and setup and hold keep 0.175 and 0.111 ns. The stage at ss_cold keeps every
+   row: wake 605 ns, valid 725 ns, frame error 0.293%, reload memory -0.046%, isolation 71.0 dB.
+
+Copy of the ring merged into it, then unequal
+   Synthesis merged the copy's flip-flops into the ring's, which share their inputs. A copy reset to
+   values unlike the ring's kept them apart but made its last bit a set flip-flop, whose delay
+   differed from the other seven. Cell B3's window then differed from the others, the ramp part's
+   frames differed by 0.5% from bank to bank at ss_cold, and isolation fell to 63.7 dB. On a clock
+   gate of its own the copy cannot merge with the ring, and it now resets to zero, so its eight
+   flip-flops are alike.
+
+Gated clock rose late once its inverter was gone
+   Without the clock-level load gate, synthesis drove the flip-flops' clock from a nor2b_1 in place
+   of a nand and an inverter, and its slow rise put eq 2.4 ns behind the clock edge at ss_cold,
+   against 1.4 ns. The shorter equalisation left 0.59% of a frame in the next at ss_cold, against
+   0.13%. eq now takes its rising edge from the clock pin, which is safe because frame_start is low
+   in power-down, and rises 0.63 ns after the edge. The zero frame after a pattern frame now carries
+   0.12% of it.
+
 Co-simulated sequencer would not load its delays
    Three faults stood between OpenSTA's SDF and Icarus. Under ngbehavior=hsa ngspice read the ``=``
    of a ``+sdf=path`` argument as an expression, so the argument is written ``+sdf<path>``. Icarus
@@ -597,7 +657,7 @@ Block runs drew another mismatch sample than the stage
    The matrix run placed 24 res_high_po and MIM devices of its line sources ahead of the matrix and
    had no delay line, the delay-line run had no weight unit, and the weight run had an order of its
    own, so under one seed each drew other values than the stage. Every block-run deck now includes
-   model/stage_blocks.spice first, which instantiates the bias, delay line, matrix, weight unit and
+   benches/stage_blocks.spice first, which instantiates the bias, delay line, matrix, weight unit and
    followers in the stage's order, and its own sources after them. Each deck prints the threshold
    draw of a sample-cell switch, an X(0) pair finger, a weight-unit pair and the W follower, and the
    fit fails unless they agree. With seed 3 the four decks printed equal draws, and one extra device

@@ -5,7 +5,8 @@ The plan of the stage was reviewed before design work by readers who had no part
 concrete cases through it and recomputing its budgets. A second reading added DR11. DR12 is a change
 to the plan's weight unit that the first stage runs called for, entered here as the plan's faults
 are. DR13 to DR20 come from a review of the first landed stage, read and run whole, and DR21 to DR27
-from a review of the drawn core, the model and the corners, read with single runs beside it. The table keeps
+from a review of the drawn core, the model and the corners, read with single runs beside it. DR28 is a
+fault of the offset testbench found after that review. The table keeps
 each failing case, its severity, the fix taken into the design, and the test or run that covers it.
 The last column says whether that test has run, and where.
 
@@ -295,3 +296,10 @@ The last column says whether that test has run, and where.
      - Find and remove the absolute-resistance term.
      - Weight testbench at ff, 1.7 V, 85 C with res high and low, as rows of the project.
      - Open.
+   * - DR28
+     - Offsets were referred by the testbench's ideal load windows, 12% above the stage's gain at
+       ss_cold, and judged at tt alone.
+     - serious
+     - Testbench on the co-simulated sequencer; flip-flops close the load windows.
+     - Row offset_x0_corners.
+     - See the README's results.
