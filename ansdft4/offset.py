@@ -101,11 +101,10 @@ def input_edges_ns():
     return np.sort(np.concatenate([clock, [SEQUENCER_PD_NS, SEQUENCER_READY_NS], stimulus.code_changes_ns(PART)]))
 
 
-def simulate(folder, tolerances):
+def simulate(folder, vdd, tolerances):
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise MeasureError("SIGNOFF_HEADER or SIGNOFF_NETLIST is not set")
-    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
     place = folder / PART
     place.mkdir(parents=True, exist_ok=True)
     (place / "run.sp").write_text(deck_text(header, netlist, os.environ.get("SIGNOFF_PROCESS", ""), vdd, tolerances))
@@ -201,7 +200,7 @@ def main(argv):
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
     if not vdd > 0:
         raise MeasureError("SIGNOFF_VDD is not set")
-    ahead = simulate(folder, TIGHT if options.tight else TOLERANCES)
+    ahead = simulate(folder, vdd, TIGHT if options.tight else TOLERANCES)
     stage.report(measure(folder, vdd) | {"logic_ahead_ns": ahead})
     return 0
 
