@@ -449,6 +449,12 @@ Zero frames moved for 400 ns after the operating point
    within 0.1 mV with the frame of the same bank 80 ns before. At the loose tolerance the frames of
    one bank scatter by up to 0.05 mV at ff_hot, so a bound of 0.01 mV failed half the samples there.
 
+Offset testbench tolerance
+   The testbench runs at reltol 1e-4 and xtrtol 100, about 2.3 core-minutes a sample. make
+   offset-tight reran the 20 samples at ss_cold ten times tighter (10 to 11.7 core-minutes a sample):
+   the Re X(0) sigma moved from 3.232 to 3.233 mV, every other lane's by at most 0.017 mV, and single
+   samples by up to 0.14 mV.
+
 Weight error at the corners with the real bias cell
    The bias cell's current moves over the corners as a constant-gm reference does, while the weight
    units sat in moderate inversion at another current density and source voltage than the bias core,
@@ -607,7 +613,8 @@ Gated clock rose late once its inverter was gone
    against 1.4 ns. The shorter equalisation left 0.59% of a frame in the next at ss_cold, against
    0.13%. eq now takes its rising edge from the clock pin, which is safe because frame_start is low
    in power-down, and rises 0.63 ns after the edge. The zero frame after a pattern frame now carries
-   0.12% of it.
+   0.12% of it. The clock pin now also reaches the eq gate in power-down, and the sleep testbench's
+   current rose by about 0.3 uA at every corner, to 1.31 uA at ff_hot against the 5 uA allowed.
 
 Co-simulated sequencer would not load its delays
    Three faults stood between OpenSTA's SDF and Icarus. Under ngbehavior=hsa ngspice read the ``=``
