@@ -103,16 +103,28 @@ def printed(name, figure, corner):
     return float(found[-1]) if found else None
 
 
+def corner_of(where):
+    """The corner of a values.csv place: "tt", "tt sample 3" or "tt, sigma of 20 samples"."""
+    return where.split()[0].rstrip(",")
+
+
+def row_corners(row):
+    """A row's corners; a row over mismatch samples that names none runs at the typical corner alone."""
+    return row.get("corners", ("tt",) if row.get("samples") else CORNERS)
+
+
 def corner_text(name, row, values, corner):
-    here = [value for value in values if value["where"].split()[0] == corner]
+    here = [value for value in values if corner_of(value["where"]) == corner]
     if not here:
-        if corner not in row.get("corners", CORNERS):
+        if corner not in row_corners(row):
             return "--"
         number = None if row.get("samples") else printed(name, row["figure"], corner)
         return "no figure" if number is None else f"{number:.4g} (printed)"
     numbers = np.array([float(value["value"]) for value in here])
     if row.get("samples") and row.get("statistic") == "sigma":
-        return f"{np.std(numbers, ddof=1):.3g} (sigma)"
+        if numbers.size != 1:
+            raise DatasheetError(f"row {row['name']} has {numbers.size} sigmas at {corner}")
+        return f"{numbers[0]:.3g} (sigma)"
     if numbers.size > 1:
         return f"{numbers.min():.4g} to {numbers.max():.4g}"
     return f"{numbers[0]:.4g}"
@@ -179,7 +191,7 @@ def sample_figures(row_name):
     found = {}
     for value in values_of("ansdft4"):
         if value["row"] == row_name:
-            found.setdefault(value["where"].split()[0], []).append(float(value["value"]))
+            found.setdefault(corner_of(value["where"]), []).append(float(value["value"]))
     if not found:
         raise DatasheetError(f"row {row_name} has no value in build/signoff/ansdft4")
     return found
