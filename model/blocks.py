@@ -71,10 +71,10 @@ DRIFT_LIMIT = 2e-4
 WEIGHT_LINES = np.array([1.0, 0.0, -1.0, 0.0])
 
 SEGMENTS = {0: 0b0000, 1: 0b0001, 2: 0b0011, 3: 0b0111, 4: 0b1111}
-STAGE_BLOCKS = "stage_blocks.spice"
+STAGE_BLOCKS = BENCHES / "stage_blocks.spice"
 LINE_SOURCES = "line_sources.spice"
 PHASE_SOURCES = "phase_sources.spice"
-SEQUENCER = "sequencer_run.spice"
+SEQUENCER = BENCHES / "sequencer_run.spice"
 
 # devices whose threshold draw each deck prints, and how they print
 KIT_PREFIX = "sky130_fd_pr__"
@@ -120,8 +120,8 @@ def deck_text(title, bodies, stimulus_lines, stop_ns):
     lines.append(f'.include "{ROOT / "spice/delay_line.spice"}"')
     if not has_drawn_matrix(netlist):
         lines.append(f'.include "{ROOT / "spice/matrix.spice"}"')
-    lines += [f'.include "{BENCHES / STAGE_BLOCKS}"', "vsupply vdd 0 {vdd}", f".param stop_time={stop_ns:.6g}n", *stimulus_lines]
-    lines += [f'.include "{(BENCHES if body == SEQUENCER else HERE) / body}"' for body in bodies]
+    lines += [f'.include "{STAGE_BLOCKS}"', "vsupply vdd 0 {vdd}", f".param stop_time={stop_ns:.6g}n", *stimulus_lines]
+    lines += [f'.include "{HERE / body}"' for body in bodies]
     lines += [*draw_lines(netlist), ".end"]
     return "\n".join(lines) + "\n"
 
