@@ -2,19 +2,19 @@
 set pair_w 80
 set pair_l 0.75
 set pair_nf 8
-set tail_w 21
-set tail_l 3
+set tail_w 29.4
+set tail_l 4.2
 set tail_nf 3
 set cascode_w 20
 set cascode_l 0.5
 set cascode_nf 2
-set diode_w 4.67
-set diode_l 3
+set diode_w 6.54
+set diode_l 4.2
 set diode_nf 1
 set rdeg_w 2
 set rdeg_l 21
-set load_w 8
-set load_l 50
+set load_w 11.3
+set load_l 70.63
 set cap_w 10
 set cap_l 10
 
