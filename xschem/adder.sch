@@ -18,12 +18,12 @@ C {devices/opin.sym} -600 -40 0 0 {name=p10 lab=outp}
 C {devices/opin.sym} -600 0 0 0 {name=p11 lab=outn}
 C {devices/iopin.sym} -600 40 0 0 {name=p12 lab=vdd}
 C {devices/iopin.sym} -600 80 0 0 {name=p13 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -300 -300 0 0 {name=M0 L=4.2 W=6.54 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -300 -300 0 0 {name=M0 L=3 W=4.67 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -280 -330 0 0 {name=l14 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} -320 -300 2 0 {name=l15 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} -280 -270 0 0 {name=l16 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -280 -300 0 0 {name=l17 sig_type=std_logic lab=vss}
-T {diode, vbn from the 10 uA of ib; a 4.5 ratio to the tails, at their L} -260 -320 0 0 0.2 0.2 {}
+T {diode, vbn from the 10 uA of ib; a 4.5 ratio to the tails} -260 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 -500 0 0 {name=R1 W=11.3 L=70.63 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -530 0 0 {name=l18 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 0 -470 0 0 {name=l19 sig_type=std_logic lab=outp}
@@ -56,18 +56,18 @@ C {devices/lab_pin.sym} 200 120 0 0 {name=l34 sig_type=std_logic lab=s0p}
 C {devices/lab_pin.sym} 200 180 0 0 {name=l35 sig_type=std_logic lab=s0n}
 C {devices/lab_pin.sym} 180 150 2 0 {name=l36 sig_type=std_logic lab=vss}
 T {R_deg 3.6 k: a lighter gate on the read line, 0.7% compression at ss_cold} 220 130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M3 L=4.2 W=29.4 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M3 L=3 W=21 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 0 0 {name=l37 sig_type=std_logic lab=s0p}
 C {devices/lab_pin.sym} -20 300 2 0 {name=l38 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 20 330 0 0 {name=l39 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 300 0 0 {name=l40 sig_type=std_logic lab=vss}
-T {tail 45 uA: 2/gm under R_deg, and the X1r output settles by 30 ns at ss_cold; 123 um2 for its share of the lane offset} 40 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=M4 L=4.2 W=29.4 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {tail 45 uA: 2/gm under R_deg, and the X1r output settles by 30 ns at ss_cold} 40 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=M4 L=3 W=21 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 270 0 0 {name=l41 sig_type=std_logic lab=s0n}
 C {devices/lab_pin.sym} 380 300 2 0 {name=l42 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 420 330 0 0 {name=l43 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 420 300 0 0 {name=l44 sig_type=std_logic lab=vss}
-T {tail 45 uA: 2/gm under R_deg, and the X1r output settles by 30 ns at ss_cold; 123 um2 for its share of the lane offset} 440 280 0 0 0.2 0.2 {}
+T {tail 45 uA: 2/gm under R_deg, and the X1r output settles by 30 ns at ss_cold} 440 280 0 0 0.2 0.2 {}
 T {lane 1} 940 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 0 0 0 {name=M11 L=0.75 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -30 0 0 {name=l49 sig_type=std_logic lab=d1p}
@@ -86,18 +86,18 @@ C {devices/lab_pin.sym} 1200 120 0 0 {name=l57 sig_type=std_logic lab=s1p}
 C {devices/lab_pin.sym} 1200 180 0 0 {name=l58 sig_type=std_logic lab=s1n}
 C {devices/lab_pin.sym} 1180 150 2 0 {name=l59 sig_type=std_logic lab=vss}
 T {R_deg 3.6 k: a lighter gate on the read line, 0.7% compression at ss_cold} 1220 130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 300 0 0 {name=M13 L=4.2 W=29.4 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 300 0 0 {name=M13 L=3 W=21 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 270 0 0 {name=l60 sig_type=std_logic lab=s1p}
 C {devices/lab_pin.sym} 980 300 2 0 {name=l61 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 1020 330 0 0 {name=l62 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1020 300 0 0 {name=l63 sig_type=std_logic lab=vss}
-T {tail 45 uA: 2/gm under R_deg, and the X1r output settles by 30 ns at ss_cold; 123 um2 for its share of the lane offset} 1040 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 300 0 0 {name=M14 L=4.2 W=29.4 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {tail 45 uA: 2/gm under R_deg, and the X1r output settles by 30 ns at ss_cold} 1040 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 300 0 0 {name=M14 L=3 W=21 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 270 0 0 {name=l64 sig_type=std_logic lab=s1n}
 C {devices/lab_pin.sym} 1380 300 2 0 {name=l65 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 1420 330 0 0 {name=l66 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1420 300 0 0 {name=l67 sig_type=std_logic lab=vss}
-T {tail 45 uA: 2/gm under R_deg, and the X1r output settles by 30 ns at ss_cold; 123 um2 for its share of the lane offset} 1440 280 0 0 0.2 0.2 {}
+T {tail 45 uA: 2/gm under R_deg, and the X1r output settles by 30 ns at ss_cold} 1440 280 0 0 0.2 0.2 {}
 T {lane 2} 1940 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 0 0 0 {name=M21 L=0.75 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -30 0 0 {name=l72 sig_type=std_logic lab=d2p}
@@ -116,18 +116,18 @@ C {devices/lab_pin.sym} 2200 120 0 0 {name=l80 sig_type=std_logic lab=s2p}
 C {devices/lab_pin.sym} 2200 180 0 0 {name=l81 sig_type=std_logic lab=s2n}
 C {devices/lab_pin.sym} 2180 150 2 0 {name=l82 sig_type=std_logic lab=vss}
 T {R_deg 3.6 k: a lighter gate on the read line, 0.7% compression at ss_cold} 2220 130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 300 0 0 {name=M23 L=4.2 W=29.4 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 300 0 0 {name=M23 L=3 W=21 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 270 0 0 {name=l83 sig_type=std_logic lab=s2p}
 C {devices/lab_pin.sym} 1980 300 2 0 {name=l84 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 2020 330 0 0 {name=l85 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2020 300 0 0 {name=l86 sig_type=std_logic lab=vss}
-T {tail 45 uA: 2/gm under R_deg, and the X1r output settles by 30 ns at ss_cold; 123 um2 for its share of the lane offset} 2040 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 300 0 0 {name=M24 L=4.2 W=29.4 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {tail 45 uA: 2/gm under R_deg, and the X1r output settles by 30 ns at ss_cold} 2040 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 300 0 0 {name=M24 L=3 W=21 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 270 0 0 {name=l87 sig_type=std_logic lab=s2n}
 C {devices/lab_pin.sym} 2380 300 2 0 {name=l88 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 2420 330 0 0 {name=l89 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2420 300 0 0 {name=l90 sig_type=std_logic lab=vss}
-T {tail 45 uA: 2/gm under R_deg, and the X1r output settles by 30 ns at ss_cold; 123 um2 for its share of the lane offset} 2440 280 0 0 0.2 0.2 {}
+T {tail 45 uA: 2/gm under R_deg, and the X1r output settles by 30 ns at ss_cold} 2440 280 0 0 0.2 0.2 {}
 T {lane 3} 2940 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 0 0 0 {name=M31 L=0.75 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3020 -30 0 0 {name=l95 sig_type=std_logic lab=d3p}
@@ -146,18 +146,18 @@ C {devices/lab_pin.sym} 3200 120 0 0 {name=l103 sig_type=std_logic lab=s3p}
 C {devices/lab_pin.sym} 3200 180 0 0 {name=l104 sig_type=std_logic lab=s3n}
 C {devices/lab_pin.sym} 3180 150 2 0 {name=l105 sig_type=std_logic lab=vss}
 T {R_deg 3.6 k: a lighter gate on the read line, 0.7% compression at ss_cold} 3220 130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 300 0 0 {name=M33 L=4.2 W=29.4 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 300 0 0 {name=M33 L=3 W=21 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3020 270 0 0 {name=l106 sig_type=std_logic lab=s3p}
 C {devices/lab_pin.sym} 2980 300 2 0 {name=l107 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 3020 330 0 0 {name=l108 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3020 300 0 0 {name=l109 sig_type=std_logic lab=vss}
-T {tail 45 uA: 2/gm under R_deg, and the X1r output settles by 30 ns at ss_cold; 123 um2 for its share of the lane offset} 3040 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3400 300 0 0 {name=M34 L=4.2 W=29.4 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {tail 45 uA: 2/gm under R_deg, and the X1r output settles by 30 ns at ss_cold} 3040 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3400 300 0 0 {name=M34 L=3 W=21 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3420 270 0 0 {name=l110 sig_type=std_logic lab=s3n}
 C {devices/lab_pin.sym} 3380 300 2 0 {name=l111 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 3420 330 0 0 {name=l112 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3420 300 0 0 {name=l113 sig_type=std_logic lab=vss}
-T {tail 45 uA: 2/gm under R_deg, and the X1r output settles by 30 ns at ss_cold; 123 um2 for its share of the lane offset} 3440 280 0 0 0.2 0.2 {}
+T {tail 45 uA: 2/gm under R_deg, and the X1r output settles by 30 ns at ss_cold} 3440 280 0 0 0.2 0.2 {}
 T {wire loads} -300 500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -150 0 0 {name=MK1 L=0.5 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -180 0 0 {name=lk1a sig_type=std_logic lab=outn}
