@@ -148,6 +148,12 @@ by another corner.
 
 .. include:: datasheet_rows.rst
 
+The offset rows above come from the extracted core. The specification judges offset on the
+schematic: ``make offset-schematic`` runs the same testbench on the schematic netlists, 80 samples at
+ss_cold and ff_hot (doc/offset_schematic.md). There Re X(0) reads 3.89 mV at ss_cold and 3.73 mV at
+ff_hot, met, by less than the spread of a sigma of 80 samples (about 8%); its 20 locked seeds alone
+read 4.21 and 3.96 mV.
+
 Curves
 ------
 

@@ -392,6 +392,11 @@ Model agreement judged against the floor
    and 16.5 dB at ss_cold. Against the reltol 1e-5 tone at tt the model's 83.5 dB is 3.05 dB from
    the transistors' 86.5 dB, and its gain reads 1.9% high, because the model's delay-line run uses
    ideal 5 ns load windows where the stage's windows come from the sequencer's cells.
+   After the load windows were lengthened the row still missed at ss_cold (5.56 and 3.23 dB). With
+   the adder loads of 800 um2 its two samples there read 2.72 and 2.91 dB (transistors 49.7 and
+   52.1 dB, clean-clone CI of af0f3a2). The larger loads change the samples' draws as well as the
+   circuit, and the cause of the earlier miss was not found, so the margin holds for these two
+   samples only.
 
 Tracking residue of 7% at ss_cold
    The 1.48 pF hold that brings r to 0.42 slows tracking through the 500 ohm source, and the residue
@@ -427,6 +432,9 @@ Offset of the Re X(1), Im X(1), Re X(2) and W lanes
    has the same expected sigma, near 3.8 mV, and a sigma taken from 20 samples spreads by about 16%.
    Taking the 15% off every lane needs larger pairs or tails, or the idle pairs' tails switched off,
    each a change to the drawn matrix, and is left open.
+   The adder loads of 800 um2 (see Offset of the Re X(0) lane on the schematic) bring Re X(1),
+   Im X(1) and W to 3.01, 3.12 and 3.57 mV on the extracted core at tt, and Re X(2) reads 4.04 mV
+   (clean-clone CI of af0f3a2).
 
 Offset referred by the testbench's own gain
    The offset testbench drove the load phases from ideal 4.8 ns pulses, whose windows at the
@@ -454,6 +462,28 @@ Offset testbench tolerance
    offset-tight reran the 20 samples at ss_cold ten times tighter (10 to 11.7 core-minutes a sample):
    the Re X(0) sigma moved from 3.232 to 3.233 mV, every other lane's by at most 0.017 mV, and single
    samples by up to 0.14 mV.
+
+Offset of the Re X(0) lane on the schematic
+   The offset rows run on the extracted core, whose mismatch draws differ from the schematic's under
+   the same seeds, and the specification names the schematic. make offset-schematic runs the offset
+   testbench on the schematic netlists, 80 samples at ss_cold and ff_hot. After the load windows
+   were lengthened (the first attempt) Re X(0) read 4.033 mV at ss_cold and 4.038 mV at ff_hot there:
+   missed. A DC mismatch run of 100 adders with their followers put about four fifths of the lane
+   offset at the read line in the pairs' thresholds and the rest in the tails and loads; the pairs'
+   aspect at equal area moved it by under 1%, and larger pairs raise r. The second attempt, tails of
+   123 um2 (L 4.2 um) with loads of 800 um2, gave 3.69 mV (ss_cold) and 3.59 mV (ff_hot) on the
+   schematic, but it doubled the gate load on each adder's vbn, which the diode's 10 uA charges from power-down (an
+   estimate from the gate area; vbn was not probed):
+   on the stage at tt the outputs began to move 120 ns later, and the last constant frames still
+   differed by 0.076% against 0.05%, so the stage gave no figure. Two tail fingers of 14.7 um had
+   also failed LU.2. It was left out. The third attempt keeps the tails and doubles only the loads'
+   area at the same 2.0 k. On the schematic Re X(0) reads 3.89 mV at ss_cold and 3.73 mV at ff_hot
+   over 80 samples (make offset-schematic), met by 2.7% at ss_cold, inside the spread of about 8%
+   that a sigma of 80 samples has; the 20 locked seeds alone read 4.21 and 3.96 mV. On the stage at tt
+   (signoff sim, extracted matrix) it read wake 465 ns, valid spare 120 ns, frame error 0.187% and
+   isolation 79.6 dB, and the weight testbench at ff, 1.7 V, 85 C read weight_error +0.0144 (extracted
+   matrix, no mismatch). On the extracted core (clean-clone CI of af0f3a2) Re X(0) reads 3.15 mV at
+   tt, 3.30 mV at ss_cold and 3.12 mV at ff_hot over the 20 locked seeds.
 
 Weight error at the corners with the real bias cell
    The bias cell's current moves over the corners as a constant-gm reference does, while the weight

@@ -5,8 +5,8 @@ The plan of the stage was reviewed before design work by readers who had no part
 concrete cases through it and recomputing its budgets. A second reading added DR11. DR12 is a change
 to the plan's weight unit that the first stage runs called for, entered here as the plan's faults
 are. DR13 to DR20 come from a review of the first landed stage, read and run whole, and DR21 to DR27
-from a review of the drawn core, the model and the corners, read with single runs beside it. DR28 is a
-fault of the offset testbench found after that review. The table keeps
+from a review of the drawn core, the model and the corners, read with single runs beside it. DR28 and
+DR29 are faults of the offset testbench and of the netlist it judged, found after that review. The table keeps
 each failing case, its severity, the fix taken into the design, and the test or run that covers it.
 The last column says whether that test has run, and where.
 
@@ -281,7 +281,7 @@ The last column says whether that test has run, and where.
      - serious
      - Larger tails and the idle pairs' offset kept out of the X(1) lanes; the matrix redrawn.
      - Offset rows, 20 samples.
-     - Open, with the matrix redraw.
+     - Open for Re X(2), 4.04 mV at tt; the other lanes met with larger adder loads.
    * - DR26
      - Statements of the datasheet, this table, the notes and a layout comment disagree with the
        files and the last whole run.
@@ -303,3 +303,9 @@ The last column says whether that test has run, and where.
      - Testbench on the co-simulated sequencer; flip-flops close the load windows.
      - Row offset_x0_corners.
      - See the README's results.
+   * - DR29
+     - Offset rows ran on the extracted core; on the schematic Re X(0) read 4.03 mV (ss_cold, ff_hot).
+     - moderate
+     - Adder loads of 800 um2.
+     - Row offset_x0_schematic, 80 samples.
+     - Met, 3.89 mV.

@@ -29,3 +29,13 @@ def test_two_sigmas_at_one_corner_fail():
     values = [{"where": "tt, sigma of 20 samples", "value": "3.0"}, {"where": "tt, sigma of 20 samples", "value": "4.0"}]
     with pytest.raises(datasheet.DatasheetError):
         datasheet.corner_text("ansdft4", SIGMA_ROW, values, "tt")
+
+
+def test_pending_row_of_another_configuration_is_not_this_tables(tmp_path, monkeypatch):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "pending").write_text(
+        "ansdft4:spec:offset_x2   reason one\n"
+        "offset_schematic:spec:offset_x0   reason two\n"
+        "ci_time   reason three\n")
+    monkeypatch.chdir(tmp_path)
+    assert datasheet.pending_keys() == {"offset_x2": "reason one", "ci_time": "reason three"}

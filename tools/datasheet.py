@@ -49,11 +49,15 @@ def values_of(name):
 
 
 def pending_keys():
+    """Pending rows by their last key part; a NAME:CHECK:ITEM row counts only for a configuration tabled here."""
     keys = {}
     for line in Path("signoff/pending").read_text().splitlines():
         if line.strip():
             key, _, reason = line.partition(" ")
-            keys[key.split(":")[-1]] = reason.strip()
+            parts = key.split(":")
+            if len(parts) > 1 and parts[0] not in CONFIGS:
+                continue
+            keys[parts[-1]] = reason.strip()
     return keys
 
 

@@ -32,33 +32,36 @@ leaks into the next frame and every hold reloads from zero.
 The stage runs as two decks side by side at each corner, each from its own release: a function deck
 (the wake-up lead, reloads at alternating sign, every code, two half-scale tones) and a tone deck (the
 25 MHz tone at four phases), with the sequencer co-simulated and the matrix simulated from its layout
-(capacitance extraction). Every figure below comes from the clean-clone CI run of 6867816, whose
+(capacitance extraction). Every figure below comes from the clean-clone CI run of af0f3a2, whose
 whole sign-off table is in doc/datasheet_rows.rst. Model rows come from the Python model with its
 block runs at the corner, logic rows from the sequencer's Icarus and OpenROAD runs. Offsets are the
-sigma of 20 fixed-seed mismatch samples, referred to one input sample by the gain that the offset
-testbench measures with the co-simulated sequencer, and each lane's offset is its output with zero
-input averaged over one frame of each bank. The tighter reruns of the stage (make stage-tight) and
+sample sigma of 20 fixed-seed mismatch samples on the extracted core (the matrix from its
+extraction), except offset_x0_schematic, which runs the same testbench on the schematic netlists
+over 80 samples (make offset-schematic, doc/offset_schematic.md). Each is referred to one input
+sample by the gain that the offset testbench measures with the co-simulated sequencer, and each
+lane's offset is its output with zero input averaged over one frame of each bank. The tighter reruns of the stage (make stage-tight) and
 its kit-cell form (make stage-cells), recorded in the design notes, were made before the load windows
 were lengthened and have not been repeated since.
 
 | Row | Specification | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| isolation_tt (stage, tone) | at least 40 dB at tt | 80.8 dB | | | met |
-| isolation (stage, tone) | at least 34 dB | 80.8 dB | 71.0 dB | 85.3 dB | met |
-| function_tt (stage) | at most 1% at tt | 0.189% | | | met |
-| function (stage) | at most 2% | 0.189% | 0.293% | 0.275% | met |
+| isolation_tt (stage, tone) | at least 40 dB at tt | 79.6 dB | | | met |
+| isolation (stage, tone) | at least 34 dB | 79.6 dB | 71.4 dB | 87.2 dB | met |
+| function_tt (stage) | at most 1% at tt | 0.187% | | | met |
+| function (stage) | at most 2% | 0.187% | 0.293% | 0.268% | met |
 | wake (stage, function) | at most 1000 ns | 465 ns | 605 ns | 385 ns | met |
 | power (stage, tone) | at most 9 mW at tt | 4.79 mW | 2.97 mW | 7.61 mW | met; the logic's share (about 0.1 mW at tt) is not drawn by the co-simulated sequencer |
 | powerdown_current (sleep) | at most 5 uA at ff_hot | 0.32 uA | 0.30 uA | 1.31 uA | met |
-| offset_x0 (offset) | sigma at most 4 mV | 3.05 mV | | | met |
-| offset_x1r, x1i, x2, w (offset) | sigma at most 4 mV | 4.21, 4.35, 4.09, 4.43 mV | | | unmet, pending |
-| weight_error (weight) | within +-0.015 | -0.0063 | -0.0072 | +0.0085 | met |
-| weight_error_mismatch (weight, 10 samples) | within +-0.015 | -0.0073 to +0.0063 | -0.0085 to -0.0060 | +0.0069 to +0.0100 | met |
-| droop (hold) | at most 1 mV at ff_hot | 0.0000 mV | 0.0002 mV | 0.0005 mV | met |
+| offset_x0 (offset, extracted core) | sigma at most 4 mV | 3.15 mV | | | met |
+| offset_x0_schematic (offset, schematic, 80 samples) | sigma at most 4 mV | | 3.89 mV | 3.73 mV | met; the 20 locked seeds alone read 4.21 and 3.96 mV |
+| offset_x1r, x1i, x2, w (offset, extracted core) | sigma at most 4 mV | 3.01, 3.12, 4.04, 3.57 mV | | | met but x2, which is unmet and pending |
+| weight_error (weight) | within +-0.015 | -0.0063 | -0.0072 | +0.0083 | met |
+| weight_error_mismatch (weight, 10 samples) | within +-0.015 | -0.0073 to +0.0061 | -0.0085 to -0.0060 | +0.0065 to +0.0098 | met |
+| droop (hold) | at most 1 mV at ff_hot | 0.0002 mV | 0.0002 mV | 0.0005 mV | met |
 | bias_startup (bias) | at most 300 ns | 155 ns | 174 ns | 112 ns | met |
-| noise_x0 (noise), stretch | at most 600 uV | 610 uV | 512 uV | 696 uV | stretch, unmet at tt and ff_hot |
-| isolation_model (model) | at least 34 dB | 52.2 dB | 47.4 dB | 58.2 dB | met |
-| model_agreement (agreement, 2 mismatch samples a corner) | within 3 dB | 0.60, 0.51 dB | 5.56, 3.23 dB | 0.35, 0.62 dB | met at tt and ff_hot, unmet at ss_cold, pending: transistors 53.4 and 53.8 dB, model 59.0 and 50.6 dB |
+| noise_x0 (noise), stretch | at most 600 uV | 610 uV | 512 uV | 697 uV | stretch, unmet at tt and ff_hot |
+| isolation_model (model) | at least 34 dB | 52.3 dB | 47.5 dB | 58.4 dB | met |
+| model_agreement (agreement, 2 mismatch samples a corner) | within 3 dB | 0.17, 0.10 dB | 2.72, 2.91 dB | 1.20, 0.82 dB | met; at ss_cold the transistors read 49.7 and 52.1 dB |
 | sequencer_bench (sequencer) | no failed check | 0 | | | met (logic) |
 | sequencer_reset (reset) | no unknown output | 0 | | | met (logic) |
 | sequencer_setup, _hold (flow) | at least 0 ns at slow and fast, 5% derate | 0.175 ns, 0.111 ns | | | met (logic, routed) |
@@ -69,10 +72,10 @@ The project's own rows hold cases from the design review:
 | Row | Bound | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | dr1_tracking_symmetry (track) | within +-0.2% at ss_cold | | 0.054% | | met |
-| dr2_reload_memory (stage, function) | within +-0.1% | -0.0074% | -0.0464% | -0.0068% | met |
-| memory_pct (stage, function), printed | | 0.0085% | 0.166% | 0.0066% | share of the previous frame in the next |
-| dr4_weight_compression (weight) | within +-0.3% | -0.089% | -0.158% | -0.071% | met |
-| offset_x0_corners (offset) | sigma at most 4 mV | | 3.23 mV | 3.14 mV | met |
+| dr2_reload_memory (stage, function) | within +-0.1% | -0.0075% | -0.0474% | -0.0072% | met |
+| memory_pct (stage, function), printed | | 0.0093% | 0.167% | 0.0075% | share of the previous frame in the next |
+| dr4_weight_compression (weight) | within +-0.3% | -0.086% | -0.156% | -0.070% | met |
+| offset_x0_corners (offset, extracted core) | sigma at most 4 mV | | 3.30 mV | 3.12 mV | met |
 | dr7_ready_late (bias) | at least 0 ns | 127 ns | 275 ns | 86 ns | met |
 | dr7_ramp_1us, dr7_ramp_1ms (bias_ramp) | at least 0 ns | 195 ns, 105 us | 365 ns, 89 us | 190 ns, 129 us | met |
 | dr7_stage_ramp (stage) | at least 0 ns at ss_cold | | 160 ns | | met |
@@ -80,18 +83,19 @@ The project's own rows hold cases from the design review:
 | weight_startup (bias) | at most 500 ns | 212 ns | 308 ns | 250 ns | met |
 | valid_spare_frames (stage, function) | at least 80 ns | 120 ns | 120 ns | 160 ns | met |
 | break_before_make, _late (phase) | 0.3 to 1 ns | 0.58 to 0.71 ns | 0.73 to 0.87 ns | 0.49 to 0.62 ns | met |
-| isolation_model_mismatch (model, 3 samples at tt), stretch | at least 34 dB | 49.3 to 51.1 dB | | | stretch, met |
-| offset_w_code1, _code2, _code3 (offset), stretch | sigma at most 4 mV | 6.40, 4.91, 4.61 mV | | | stretch, unmet |
+| isolation_model_mismatch (model, 3 samples at tt), stretch | at least 34 dB | 48.6 to 49.5 dB | | | stretch, met |
+| offset_w_code1, _code2, _code3 (offset, extracted core), stretch | sigma at most 4 mV | 5.88, 4.31, 3.98 mV | | | stretch, unmet at codes 1 and 2 |
 
-The offset testbench at ten times its tolerance (make offset-tight) gives 3.23 mV for offset_x0 at
-ss_cold, as the row does. In mismatch sample 18 at ss_cold the bias's ready never rises, so the stage
-would not start; the offset testbench takes the sequencer's ready from a bench source, and the fault
+The offset testbench at ten times its tolerance (make offset-tight), run before the adder loads grew
+to 800 um2 and not repeated since, moved offset_x0 at ss_cold by 0.001 mV. offset_x0_schematic meets
+its limit at ss_cold by 2.7%, less than the spread of a sigma of 80 samples (about 8%). In mismatch
+sample 18 at ss_cold the bias's ready never rises, so the stage would not start; the offset testbench takes the sequencer's ready from a bench source, and the fault
 stands in signoff/pending (ready_mismatch_ss_cold).
 
 The drawn matrix is judged alone in signoff/matrix.toml: zero DRC errors in KLayout and Magic, an
 LVS match, and its lane leakage on the extracted netlist (at least 55 dB, a share of the 40 dB that
-leaves most of it to mismatch and tracking) above 130 dB at every corner. The outputs are 0.799 (tt),
-0.688 (ss_cold) and 0.843 (ff_hot) of the half transform (one fitted gain, from the stage testbench
+leaves most of it to mismatch and tracking) above 140 dB at every corner. The outputs are 0.793 (tt),
+0.683 (ss_cold) and 0.836 (ff_hot) of the half transform (one fitted gain, from the stage testbench
 with the logic co-simulated). Power is specified at tt only. Every figure of a `make check` run is
 also in `build/signoff/ansdft4/report.json`, and doc/crossed_corners.rst holds the block testbenches
 at four crossed corners.
@@ -123,6 +127,7 @@ make check    # the project's own tests, then signoff run on signoff/matrix.toml
 make demo     # the stage's tone deck at tt, its five outputs printed frame by frame with valid
 make stage-tight stage-cells  # the stage's decks at tighter tolerances, and with the logic as kit cells
 make offset-tight  # the offset testbench at ten times its tolerance, 20 samples at ss_cold
+make offset-schematic  # the offset testbench on the schematic netlists, 80 samples at ss_cold and ff_hot, into doc/offset_schematic.md
 make layout   # also doc/matrix_layout.png
 make crossed  # block testbenches at four crossed corners, into doc/crossed_corners.rst
 make sequencer-bench reset-test flow  # the sequencer against its cycle model, its reset test, its OpenROAD flow

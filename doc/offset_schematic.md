@@ -4,14 +4,14 @@
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| input-referred offset of the Re X(0) lane, untrimmed, sigma over the mismatch run | at most 4 | 4.3505 | mV | ss_cold, sigma of 20 samples | 4.2345 | 4.3505 | missed on the schematic |
-| input-referred offset of the Re X(1) lane, untrimmed, sigma over the mismatch run | at most 4 | 3.823 | mV | ss_cold, sigma of 20 samples | 3.6463 | 3.823 | met on the schematic |
-| input-referred offset of the Im X(1) lane, untrimmed, sigma over the mismatch run | at most 4 | 3.3047 | mV | ss_cold, sigma of 20 samples | 3.2528 | 3.3047 | met on the schematic |
-| input-referred offset of the Re X(2) lane, untrimmed, sigma over the mismatch run | at most 4 | 3.6164 | mV | ss_cold, sigma of 20 samples | 3.4575 | 3.6164 | met on the schematic |
-| input-referred offset of the W lane at code 4, untrimmed, sigma over the mismatch run | at most 4 | 4.2482 | mV | ss_cold, sigma of 20 samples | 3.736 | 4.2482 | missed on the schematic |
-| input-referred offset of the Re X(0) lane, untrimmed, sigma over the mismatch run, at the other two corners | at most 4 | 4.3505 | mV | ss_cold, sigma of 20 samples | 4.2345 | 4.3505 | missed on the schematic |
-| input-referred offset of W at code 1, referred to its own gain, sigma over the mismatch run | at most 4 | 6.4625 | mV | ss_cold, sigma of 20 samples | 5.0338 | 6.4625 | missed on the schematic (stretch) |
-| input-referred offset of W at code 2, referred to its own gain, sigma over the mismatch run | at most 4 | 4.6817 | mV | ss_cold, sigma of 20 samples | 4.0294 | 4.6817 | missed on the schematic (stretch) |
-| input-referred offset of W at code 3, referred to its own gain, sigma over the mismatch run | at most 4 | 4.351 | mV | ss_cold, sigma of 20 samples | 3.8794 | 4.351 | missed on the schematic (stretch) |
+| input-referred offset of the Re X(0) lane, untrimmed, sigma over the mismatch run | at most 4 | 4.2068 | mV | ss_cold, sigma of 20 samples | 3.9591 | 4.2068 | missed on the schematic |
+| input-referred offset of the Re X(1) lane, untrimmed, sigma over the mismatch run | at most 4 | 3.7141 | mV | ss_cold, sigma of 20 samples | 3.4172 | 3.7141 | met on the schematic |
+| input-referred offset of the Im X(1) lane, untrimmed, sigma over the mismatch run | at most 4 | 3.2707 | mV | ss_cold, sigma of 20 samples | 3.0962 | 3.2707 | met on the schematic |
+| input-referred offset of the Re X(2) lane, untrimmed, sigma over the mismatch run | at most 4 | 3.595 | mV | ss_cold, sigma of 20 samples | 3.2835 | 3.595 | met on the schematic |
+| input-referred offset of the W lane at code 4, untrimmed, sigma over the mismatch run | at most 4 | 4.2073 | mV | ss_cold, sigma of 20 samples | 3.5902 | 4.2073 | missed on the schematic |
+| input-referred offset of the Re X(0) lane, untrimmed, sigma over the mismatch run, at the other two corners | at most 4 | 4.2068 | mV | ss_cold, sigma of 20 samples | 3.9591 | 4.2068 | missed on the schematic |
+| input-referred offset of W at code 1, referred to its own gain, sigma over the mismatch run | at most 4 | 6.5003 | mV | ss_cold, sigma of 20 samples | 5.002 | 6.5003 | missed on the schematic (stretch) |
+| input-referred offset of W at code 2, referred to its own gain, sigma over the mismatch run | at most 4 | 4.6632 | mV | ss_cold, sigma of 20 samples | 3.9095 | 4.6632 | missed on the schematic (stretch) |
+| input-referred offset of W at code 3, referred to its own gain, sigma over the mismatch run | at most 4 | 4.3155 | mV | ss_cold, sigma of 20 samples | 3.7355 | 4.3155 | missed on the schematic (stretch) |
 | offset of the X(0) lane with no mismatch, at every corner, with the gains and r of that run | at least -4, at most 4 | -0.0003 | mV | ff_hot | -0.0003 | -0 | met on the schematic (stretch) |
-| input-referred offset of the Re X(0) lane, untrimmed, sigma over the mismatch run, on the schematic | at most 4 | 4.0376 | mV | ff_hot, sigma of 80 samples | 4.033 | 4.0376 | missed on the schematic |
+| input-referred offset of the Re X(0) lane, untrimmed, sigma over the mismatch run, on the schematic | at most 4 | 3.8912 | mV | ss_cold, sigma of 80 samples | 3.7305 | 3.8912 | met on the schematic |
