@@ -472,9 +472,9 @@ Offset of the Re X(0) lane on the schematic
    offset at the read line in the pairs' thresholds and the rest in the tails and loads; the pairs'
    aspect at equal area moved it by under 1%, and larger pairs raise r. The second attempt, tails of
    123 um2 (L 4.2 um) with loads of 800 um2, gave 3.69 mV (ss_cold) and 3.59 mV (ff_hot) on the
-   schematic, but it doubled the gate load on each adder's vbn, which the diode's 10 uA charges from power-down (an
-   estimate from the gate area; vbn was not probed):
-   on the stage at tt the outputs began to move 120 ns later, and the last constant frames still
+   schematic, but it doubled the gate load on each adder's vbn, which the diode's 10 uA charges from
+   power-down (an estimate from the gate area; vbn was not probed): on the stage at tt the outputs
+   began to move 120 ns later, and the last constant frames still
    differed by 0.076% against 0.05%, so the stage gave no figure. Two tail fingers of 14.7 um had
    also failed LU.2. It was left out. The third attempt keeps the tails and doubles only the loads'
    area at the same 2.0 k. On the schematic Re X(0) reads 3.89 mV at ss_cold and 3.73 mV at ff_hot

@@ -6,9 +6,9 @@ concrete cases through it and recomputing its budgets. A second reading added DR
 to the plan's weight unit that the first stage runs called for, entered here as the plan's faults
 are. DR13 to DR20 come from a review of the first landed stage, read and run whole, and DR21 to DR27
 from a review of the drawn core, the model and the corners, read with single runs beside it. DR28 and
-DR29 are faults of the offset testbench and of the netlist it judged, found after that review. The table keeps
-each failing case, its severity, the fix taken into the design, and the test or run that covers it.
-The last column says whether that test has run, and where.
+DR29 are faults of the offset testbench and of the netlist it judged, found after that review. The
+table keeps each failing case, its severity, the fix taken into the design, and the test or run that
+covers it. The last column says whether that test has run, and where.
 
 .. list-table::
    :header-rows: 1

@@ -39,9 +39,9 @@ sample sigma of 20 fixed-seed mismatch samples on the extracted core (the matrix
 extraction), except offset_x0_schematic, which runs the same testbench on the schematic netlists
 over 80 samples (make offset-schematic, doc/offset_schematic.md). Each is referred to one input
 sample by the gain that the offset testbench measures with the co-simulated sequencer, and each
-lane's offset is its output with zero input averaged over one frame of each bank. The tighter reruns of the stage (make stage-tight) and
-its kit-cell form (make stage-cells), recorded in the design notes, were made before the load windows
-were lengthened and have not been repeated since.
+lane's offset is its output with zero input averaged over one frame of each bank. The tighter
+reruns of the stage (make stage-tight) and its kit-cell form (make stage-cells), recorded in the
+design notes, were made before the load windows were lengthened and have not been repeated since.
 
 | Row | Specification | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -89,8 +89,9 @@ The project's own rows hold cases from the design review:
 The offset testbench at ten times its tolerance (make offset-tight), run before the adder loads grew
 to 800 um2 and not repeated since, moved offset_x0 at ss_cold by 0.001 mV. offset_x0_schematic meets
 its limit at ss_cold by 2.7%, less than the spread of a sigma of 80 samples (about 8%). In mismatch
-sample 18 at ss_cold the bias's ready never rises, so the stage would not start; the offset testbench takes the sequencer's ready from a bench source, and the fault
-stands in signoff/pending (ready_mismatch_ss_cold).
+sample 18 at ss_cold the bias's ready never rises, so the stage would not start; the offset
+testbench takes the sequencer's ready from a bench source, and the fault stands in signoff/pending
+(ready_mismatch_ss_cold).
 
 The drawn matrix is judged alone in signoff/matrix.toml: zero DRC errors in KLayout and Magic, an
 LVS match, and its lane leakage on the extracted netlist (at least 55 dB, a share of the 40 dB that
